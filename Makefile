@@ -1,0 +1,37 @@
+# Visel-front build: schematics to SPICE, tests, sign-off
+
+CELLS    := ota cmfb pseudores startup biasgen trim
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+PYTHON   ?= python3
+
+.PHONY: all netlist test signoff check typical pending clean
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines, so they are restored here for the SPICE levels above
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $<
+	@test -s $@ || { echo "netlist of $* is missing or empty" >&2; exit 1; }
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*" >&2; exit 1; }
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/visel.toml
+
+check: test signoff
+
+typical: netlist
+	@for bench in ac noise main psrr stability startup supply; do \
+	  signoff sim signoff/visel.toml $$bench --corner tt || exit 1; done
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,15 @@
+* main: from power-down, enable, then a 1 kHz tone sampled by the SAR load
+.include $ROOT/spice/visel.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sar_running.spice
+* 250 mV rms differential output at the nominal gain of 0 dB. The tone starts at zero phase well after the
+* fast-settle switches open, so Cf stores no part of it.
+.param stim_peak=0.35355 stim_hz=1k stim_delay=0.5m t_enable=10u
+vdd vdd 0 {vdd}
+xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
+.control
+save v(csarp) v(csarn) v(track) v(stim)
+tran 20n 7m 0 50n
+write main.raw v(csarp) v(csarn) v(track) v(stim)
+.endc
+.end

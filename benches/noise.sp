@@ -1,0 +1,18 @@
+* noise: integrated differential output noise, 20 Hz to 20 kHz, estimate from .noise
+.include $ROOT/spice/visel.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sar_tracking.spice
+.include $ROOT/benches/operating_point.spice
+.param stim_ac=1 en_start={vdd}
+vdd vdd 0 {vdd}
+xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
+.control
+op
+.include $ROOT/benches/currents.spice
+noise v(outp, outn) vstim dec 40 20 20k 1
+let vout_uv = onoise_total * 1e6
+print vout_uv
+setplot noise1
+write noise.raw all
+.endc
+.end

@@ -1,0 +1,19 @@
+* psrr: differential output from 10 mV on vdd at 217 Hz, against the signal gain, nominal code
+.include $ROOT/spice/visel.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sar_tracking.spice
+.include $ROOT/benches/operating_point.spice
+.param stim_ac=1 en_start={vdd}
+vdd vdd 0 dc {vdd} ac 0
+xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
+.control
+ac lin 1 217 217
+let signal = mag(v(outp) - v(outn))
+alter vstim acmag=0
+alter vdd acmag=0.01
+ac lin 1 217 217
+let ripple = mag(v(outp) - v(outn))
+let psrr_217_db = db(ac1.signal * 0.01 / ripple)
+print psrr_217_db
+.endc
+.end

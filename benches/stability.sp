@@ -1,0 +1,99 @@
+* stability: loop gains of the differential and common-mode loops by Tian's method, SAR switch closed and open
+.include $ROOT/spice/visel.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/sar_tracking.spice
+.param en_start={vdd}
+vdd vdd 0 {vdd}
+
+* CHANNEL, OPENED AT THE OTA INPUTS AND AT THE BLEED GATES
+xframe vdd 0 sensor inn outp outn vcm vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail iref en
++ trim4 trim3 trim2 trim1 trim0 frame
+xota vdd 0 gatep gaten outp outn bleedgate vb_tail vb_pload vb_pcas vb_ncas vb_bleed ota
+xcmfb vdd 0 outp outn vcm vcmfb vb_cmtail cmfb
+cwireoutp outp 0 20f
+cwireoutn outn 0 20f
+cwirecmfb vcmfb 0 10f
+.nodeset v(outp)={0.55 * vdd} v(outn)={0.55 * vdd} v(sensor)={0.55 * vdd - 0.64} v(inn)={0.55 * vdd - 0.64}
+
+* Probes: a series source with its plus side on the OTA side, and a current pushed into that side.
+vprobep gatep sensor dc 0 ac 0
+vproben gaten inn dc 0 ac 0
+iprobep 0 gatep dc 0 ac 0
+iproben 0 gaten dc 0 ac 0
+vprobecm bleedgate vcmfb dc 0 ac 0
+iprobecm 0 bleedgate dc 0 ac 0
+
+.control
+let worst_dm = 180
+let worst_cm = 180
+foreach track 1 0
+  alterparam sar_track = $track
+  reset
+
+  * differential loop
+  alter vprobep acmag=1
+  alter vproben acmag=-1
+  ac dec 20 10 1g
+  set first = "$curplot"
+  let vx1 = (v(gatep) - v(gaten)) / 2
+  let ix1 = (i(vprobep) - i(vproben)) / 2
+  alter vprobep acmag=0
+  alter vproben acmag=0
+  alter iprobep acmag=1
+  alter iproben acmag=-1
+  ac dec 20 10 1g
+  let vx2 = (v(gatep) - v(gaten)) / 2
+  let ix2 = (i(vprobep) - i(vproben)) / 2
+  alter iprobep acmag=0
+  alter iproben acmag=0
+  let loop = -1 / (1 - 1 / (2 * ({$first}.ix1 * vx2 - {$first}.vx1 * ix2) + {$first}.vx1 + ix2))
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac crossover when loop_db=0 fall=last
+  meas ac phase_at find loop_deg at=crossover
+  let margin = 180 + phase_at
+  while margin > 180
+    let margin = margin - 360
+  end
+  while margin <= -180
+    let margin = margin + 360
+  end
+  echo "dm loop, track $track: crossover $&crossover Hz, margin $&margin deg"
+  if margin < worst_dm
+    let worst_dm = margin
+  end
+
+  * common-mode loop
+  alter vprobecm acmag=1
+  ac dec 20 10 1g
+  set first = "$curplot"
+  let vx1 = v(bleedgate)
+  let ix1 = i(vprobecm)
+  alter vprobecm acmag=0
+  alter iprobecm acmag=1
+  ac dec 20 10 1g
+  let vx2 = v(bleedgate)
+  let ix2 = i(vprobecm)
+  alter iprobecm acmag=0
+  let loop = -1 / (1 - 1 / (2 * ({$first}.ix1 * vx2 - {$first}.vx1 * ix2) + {$first}.vx1 + ix2))
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  meas ac crossover when loop_db=0 fall=last
+  meas ac phase_at find loop_deg at=crossover
+  let margin = 180 + phase_at
+  while margin > 180
+    let margin = margin - 360
+  end
+  while margin <= -180
+    let margin = margin + 360
+  end
+  echo "cm loop, track $track: crossover $&crossover Hz, margin $&margin deg"
+  if margin < worst_cm
+    let worst_cm = margin
+  end
+end
+let pm_dm_deg = worst_dm
+let pm_cm_deg = worst_cm
+print pm_dm_deg pm_cm_deg
+.endc
+.end

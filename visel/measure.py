@@ -1,0 +1,131 @@
+"""Figures of the channel from simulated waveforms: SAR samples, tone gain and THD, settling, noise groups."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# SAR SAMPLES
+def falling_edges(time, clock, threshold):
+    """Times at which the clock crosses the threshold going down, by linear interpolation."""
+    time, clock = np.asarray(time, float), np.asarray(clock, float)
+    if time.shape != clock.shape or time.size < 2:
+        raise MeasureError("clock and time differ in length or hold under two points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise strictly")
+    above = clock > threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (clock[index] - threshold) / (clock[index] - clock[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample(time, wave, instants):
+    """The waveform at each instant, interpolated; every instant must lie inside the record."""
+    time, instants = np.asarray(time, float), np.asarray(instants, float)
+    if instants.size == 0:
+        raise MeasureError("no sampling instant")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("a sampling instant lies outside the record")
+    return np.interp(instants, time, np.asarray(wave, float))
+
+
+def sar_instants(time, track, threshold, hold_delay):
+    """Sampling instants of the SAR: each end of tracking, plus a short hold delay."""
+    edges = falling_edges(time, track, threshold) + hold_delay
+    return edges[edges <= time[-1]]
+
+
+# TONE
+def tone(samples, reference, rate, frequency, harmonics=9):
+    """Gain (complex, output over reference) and THD of a coherently sampled tone.
+
+    Both records must hold a whole number of periods. THD counts harmonics 2 to `harmonics`, folded into the
+    first Nyquist zone, against the output's fundamental.
+    """
+    samples, reference = np.asarray(samples, float), np.asarray(reference, float)
+    count = samples.size
+    if count != reference.size or count < 16:
+        raise MeasureError(f"output and reference hold {count} and {reference.size} samples")
+    cycles = count * frequency / rate
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasureError(f"{count} samples at {rate:g} Hz hold {cycles:g} periods of {frequency:g} Hz, not a whole number")
+    cycles = int(round(cycles))
+    if 2 * cycles >= count:
+        raise MeasureError("the tone lies at or above half the sample rate")
+    output = np.fft.rfft(samples - samples.mean())
+    stimulus = np.fft.rfft(reference - reference.mean())
+    if abs(stimulus[cycles]) == 0:
+        raise MeasureError("the reference holds no tone")
+    fundamental = abs(output[cycles])
+    if fundamental == 0:
+        raise MeasureError("the output holds no tone")
+    power = 0.0
+    for order in range(2, harmonics + 1):
+        bin_ = (order * cycles) % count
+        bin_ = min(bin_, count - bin_)
+        if bin_ in (0, cycles):
+            continue
+        power += abs(output[bin_]) ** 2
+    return output[cycles] / stimulus[cycles], math.sqrt(power) / fundamental
+
+
+def gain_and_thd(samples, reference, rate, frequency, harmonics=9):
+    """Gain in dB and THD in percent; an inverted output is an error, not a gain."""
+    gain, thd = tone(samples, reference, rate, frequency, harmonics)
+    if gain.real <= 0:
+        raise MeasureError(f"the output is inverted against the stimulus (phase {math.degrees(np.angle(gain)):.1f} deg)")
+    return 20 * math.log10(abs(gain)), 100 * thd, math.degrees(np.angle(gain))
+
+
+# START-UP
+def settle_time(time, common, differential, start, common_tolerance, differential_tolerance, margin=0.1):
+    """Time from start until the common mode stays within tolerance of its final value and the differential
+    output within tolerance of zero. The settled stretch must cover at least the last `margin` of the record."""
+    time, common, differential = (np.asarray(x, float) for x in (time, common, differential))
+    if not (time.size == common.size == differential.size) or time.size < 2:
+        raise MeasureError("start-up records differ in length or hold under two points")
+    final = common[-1]
+    outside = (np.abs(common - final) > common_tolerance) | (np.abs(differential) > differential_tolerance)
+    if outside[-1]:
+        raise MeasureError(f"the differential output ends {differential[-1] * 1e3:.1f} mV from zero")
+    late = np.nonzero(outside)[0]
+    settled = time[late[-1] + 1] if late.size else time[0]
+    if settled > time[-1] - margin * (time[-1] - time[0]):
+        raise MeasureError(f"not settled before the last {margin:.0%} of the record")
+    return max(settled - start, 0.0), final
+
+
+def check_common_mode(final, supply, ratio=0.55, tolerance=0.05):
+    """The settled output common mode must sit near ratio times the supply, which the waveform itself can't tell."""
+    target = ratio * supply
+    if abs(final - target) > tolerance:
+        raise MeasureError(f"output common mode settles at {final:.3f} V, not within {tolerance * 1e3:.0f} mV of "
+                           f"{ratio} vdd = {target:.3f} V")
+
+
+# NOISE
+def integrate(frequency, density):
+    """Integrated rms value of a noise density (V/sqrt(Hz)) by the trapezoid rule on its power."""
+    frequency, density = np.asarray(frequency, float).real, np.asarray(density, float).real
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("noise frequencies must rise and hold two points or more")
+    if np.any(density < 0):
+        raise MeasureError("a noise density is negative")
+    power = density ** 2
+    return math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))
+
+
+def noise_groups(frequency, contributions, groups):
+    """Integrated output noise of each device group. contributions maps a device's name to its density;
+    groups is a list of (group, predicate on the name). Every device must fall in exactly one group."""
+    totals = {name: 0.0 for name, _ in groups}
+    for device, density in contributions.items():
+        found = [name for name, test in groups if test(device)]
+        if len(found) != 1:
+            raise MeasureError(f"noise source {device} falls in {len(found)} groups")
+        totals[found[0]] += integrate(frequency, density) ** 2
+    return {name: math.sqrt(power) for name, power in totals.items()}
