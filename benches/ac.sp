@@ -7,6 +7,9 @@
 vdd vdd 0 {vdd}
 xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
 .control
+set frame = xdut.xframe
+.include $ROOT/benches/kit_fixes.spice
+.include $ROOT/benches/steer.spice
 ac dec 20 0.1m 100meg
 let gain_db = db(v(outp) - v(outn))
 meas ac gain_1k_db find gain_db at=1k

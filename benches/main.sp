@@ -8,6 +8,8 @@
 vdd vdd 0 {vdd}
 xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
 .control
+set frame = xdut.xframe
+.include $ROOT/benches/kit_fixes.spice
 save v(csarp) v(csarn) v(track) v(stim)
 tran 20n 7m 0 50n
 write main.raw v(csarp) v(csarn) v(track) v(stim)

@@ -7,7 +7,10 @@
 vdd vdd 0 {vdd}
 xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
 .control
-op
+set frame = xdut.xframe
+.include $ROOT/benches/kit_fixes.spice
+.include $ROOT/benches/steer.spice
+.include $ROOT/benches/pseudores_noise.spice
 .include $ROOT/benches/currents.spice
 noise v(outp, outn) vstim dec 40 20 20k 1
 let vout_uv = onoise_total * 1e6

@@ -7,7 +7,9 @@
 vdd vdd 0 {vdd}
 xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
 .control
-op
+set frame = xdut.xframe
+.include $ROOT/benches/kit_fixes.spice
+.include $ROOT/benches/steer.spice
 let offset_p = abs(v(sensor) - v(xdut.xframe.foln))
 let offset_n = abs(v(xdut.inn) - v(xdut.xframe.folp))
 if offset_n > offset_p

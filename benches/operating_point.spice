@@ -1,4 +1,8 @@
-* DC guesses near the working state. Without them the solver can land in the OTA's second stable state,
-* with both outputs at vdd and the pair cut off, which the start-up sequence never reaches.
+* DC steering. From plain nodesets the solver lands in the OTA's second stable state at ss_cold (both outputs at
+* vdd, the pair cut off), which the start-up sequence never reaches. A first operating point is therefore solved
+* with each output tied to 0.55 vdd through 1 kohm. The ties are then opened to 1e20 ohm (a hundredth of gmin),
+* and the deck's own analyses start from that solution (steer.spice).
+vsteer steer 0 {0.55 * vdd}
+rsteerp outp steer 1k
+rsteern outn steer 1k
 .nodeset v(outp)={0.55 * vdd} v(outn)={0.55 * vdd}
-.nodeset v(sensor)={0.55 * vdd - 0.64} v(xdut.inn)={0.55 * vdd - 0.64}

@@ -7,6 +7,9 @@
 vdd vdd 0 dc {vdd} ac 0
 xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
 .control
+set frame = xdut.xframe
+.include $ROOT/benches/kit_fixes.spice
+.include $ROOT/benches/steer.spice
 ac lin 1 217 217
 let signal = mag(v(outp) - v(outn))
 alter vstim acmag=0

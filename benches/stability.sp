@@ -13,7 +13,7 @@ xcmfb vdd 0 outp outn vcm vcmfb vb_cmtail cmfb
 cwireoutp outp 0 20f
 cwireoutn outn 0 20f
 cwirecmfb vcmfb 0 10f
-.nodeset v(outp)={0.55 * vdd} v(outn)={0.55 * vdd} v(sensor)={0.55 * vdd - 0.64} v(inn)={0.55 * vdd - 0.64}
+.include $ROOT/benches/operating_point.spice
 
 * Probes: a series source with its plus side on the OTA side, and a current pushed into that side.
 vprobep gatep sensor dc 0 ac 0
@@ -29,6 +29,9 @@ let worst_cm = 180
 foreach track 1 0
   alterparam sar_track = $track
   reset
+  set frame = xframe
+.include $ROOT/benches/kit_fixes.spice
+.include $ROOT/benches/steer.spice
 
   * differential loop
   alter vprobep acmag=1

@@ -9,6 +9,8 @@ xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
 * only the 10 us power-down that the enable pin's rule allows gets it out.
 .ic v(outp)={vdd} v(outn)={vdd} v(sensor)={vdd - 0.64} v(xdut.inn)={vdd - 0.64}
 .control
+set frame = xdut.xframe
+.include $ROOT/benches/kit_fixes.spice
 save v(csarp) v(csarn) v(track) v(en)
 tran 20n 2m 0 50n
 write startup.raw v(csarp) v(csarn) v(track) v(en)

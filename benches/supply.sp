@@ -6,6 +6,8 @@
 vdd vdd 0 {vdd}
 xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
 .control
+set frame = xdut.xframe
+.include $ROOT/benches/kit_fixes.spice
 save i(vdd)
 tran 50n 600u 0 200n
 meas tran idd_off avg i(vdd) from=5u to=15u

@@ -1,0 +1,169 @@
+Architecture
+============
+
+The channel is a pseudo-differential charge amplifier. The sensor (Cmain with its stimulus in series, Cp to
+ground) drives the OTA input inp, and a trimmed MIM bank C0 loads inn. Cf runs from outp to inn and from outn to
+inp, so the differential gain is Cmain/Cf. A pseudo-resistor in parallel with each Cf returns the input's DC
+level from a level-shifted copy of the opposite output. The outputs drive the microcontroller's SAR sampling
+switch and its 2 pF capacitor.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 V to 1.98 V, 0 C to 70 C
+   * - sensor
+     - input
+     - sensor node, high impedance, the OTA input inp
+   * - outp, outn
+     - output
+     - differential output, common mode 0.55 vdd
+   * - iref
+     - input
+     - 2 uA reference current into the pin
+   * - enable
+     - input
+     - 0 powers the channel down: bias off, fast-settle switches closed, outputs pulled to vss. 1 starts the
+       start-up sequence.
+   * - trim[4:0]
+     - input
+     - static C0 code, nominal 10000
+
+enable must stay low until vdd has been inside 1.62 V to 1.98 V and steady for 100 us, and every power-down
+must last at least 10 us. enable tied to vdd is not supported.
+
+Blocks
+------
+
+Each block is one xschem leaf cell. Above them, spice/core.spice holds the ota with its cmfb, and
+spice/visel.spice holds the channel top: the core and a frame with everything around it (Cf, the two
+pseudores, trim, biasgen, startup and the estimated wire loads). The frame exists so that a loop-gain bench can
+open the differential loop at the OTA inputs without a probe inside the IP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+   * - ota
+     - pfet_01v8 input pair in weak inversion (500/1, bulk to source), pfet tail, nfet fold diodes mirrored 1:1,
+       nfet cascodes, nfet bleed sinks (a fixed part from biasgen and a part steered by the cmfb), cascoded pfet
+       loads, res_high_po degeneration under the fold, mirror, bleed and load devices, 10 pF of MIM on each
+       output
+   * - cmfb
+     - res_high_po sense resistors (4.4 Mohm) with MIM bypass, nfet pair in weak inversion against vcm, mirror
+       into the diode that sets the steered bleed gates (vcmfb)
+   * - pseudores
+     - nfet source follower from one output (the level shift), then three nfet_01v8 in series in deep n-well to
+       the opposite input, with the pwell to deep n-well diodes in the schematic
+   * - startup
+     - triple-well fast-settle switch across each pseudores chain, a switch across the vcm filter, an nfet
+       pull-down on each output, and a current-starved delay with an early and a late tap
+   * - biasgen
+     - iref diode, mirrors and replica bias for the ota and cmfb, 1 uA follower sinks, the start-up delay
+       current, the 0.55 vdd divider of res_high_po with its own pseudo-resistor filter, power-down pulls
+   * - trim
+     - C0min of 1.89 pF plus five binary 90 fF MIM units, each switched by an nfet whose gate takes the bit and
+       whose source takes its inverse
+
+The current-reduction technique is the point of the design. Each input device carries I1 = 50 uA. The bleed
+sinks take k I1 = 40 uA at each fold node, so the fold diode, its mirror, the nfet cascode and the pfet load
+carry only (1-k) I1 = 10 uA. Their noise current falls with their current, and the OTA's own output resistance
+rises by about 1/(1-k). The cmfb sets the steered part of the bleed, so k is held by the common-mode loop.
+
+Start-up
+--------
+
+The OTA has a second stable state with both outputs at vdd. The followers then lift both inputs to about
+1.16 V, the pfet pair is cut off, the loads hold the outputs high, and the cmfb can only turn the bleed off,
+which creates no current. The start-up block therefore holds both outputs at vss while enable is low.
+
+The sequence after enable rises:
+
+#. biasgen brings the bias up and starts the 0.2 uA delay current, so the delay starts only once the bias
+   is there.
+#. At the early tap (about 5 us) the output pull-downs release. The fast-settle switches still tie each input
+   to its follower node, so the OTA settles in unity DC feedback from the low side.
+#. At the late tap (about 20 us) the fast-settle switches and the vcm bypass open together, and Cf holds only
+   the OTA offset.
+
+The vcm divider stays on in power-down and the bypass is closed then, so vcm is settled when the bypass opens.
+
+Operating point
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd
+     - Output common mode
+     - Input common mode
+   * - tt
+     - 1.80 V
+     - 0.99 V
+     - about 0.35 V
+   * - ss_cold
+     - 1.62 V
+     - 0.89 V
+     - about 0.25 V
+   * - ff_hot
+     - 1.98 V
+     - 1.09 V
+     - about 0.45 V
+
+The bench op prints the saturation margin of each stack at every corner, and the row headroom holds the least
+of them above 50 mV.
+
+Benches
+-------
+
+Every bench is a plain ngspice deck in benches/ that loads the channel with the SAR switch (kit nfet and pfet)
+and a 2 pF MIM per output, clocked at 200 kS/s with 1.25 us tracking. The capacitor is reset to vdd/2 late in
+each hold. The sensor is the specification's bench model. iref, enable and trim come through source resistance
+with real edges, and every bench runs at the nominal trim code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - ac
+     - AC, 0.1 mHz to 100 MHz, SAR switch closed
+     - gain_1k_db, f_low_hz, f_high_hz
+   * - noise
+     - .noise of outp-outn, 20 Hz to 20 kHz, SAR switch closed (an estimate, since ngspice has no periodic
+       noise analysis)
+     - vout_uv, the output noise of each device group, and the branch currents that show k
+   * - main
+     - transient of 7 ms from power-down, tone from 0.5 ms, 1000 SAR samples from 2 ms to 7 ms
+     - gain_db, thd_pct
+   * - psrr
+     - AC at 217 Hz, 10 mV on vdd, against the signal gain, 20 mismatch samples a corner
+     - psrr_217_db
+   * - stability
+     - loop gain by Tian's method, differential loop opened at the OTA inputs and common-mode loop at the
+       steered bleed gates, SAR switch closed and open
+     - pm_dm_deg, pm_cm_deg
+   * - startup
+     - transient of 2 ms. The channel starts enabled in its second stable state, and a 10 us power-down
+       follows.
+     - settle_us, from the SAR samples
+   * - supply
+     - transient, power-down and then enabled and idle
+     - idd_ua, idd_pd_ua
+   * - op
+     - operating point
+     - input_offset_mv, headroom_min_mv and each stack's margin
+
+settle_us is the time from the rise of enable until the samples' common mode stays within 10 mV of its final
+value and their differential value within 10 mV of zero. The bench fails, rather than giving a figure, unless
+that final common mode lies within 50 mV of 0.55 vdd, computed from the supply.
