@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlist test signoff check typical pending clean
+.PHONY: all netlist test signoff check typical ramp pending clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -29,6 +29,9 @@ check: test signoff
 typical: netlist
 	@for bench in ac noise main psrr stability startup supply; do \
 	  signoff sim signoff/visel.toml $$bench --corner tt || exit 1; done
+
+ramp: netlist
+	signoff sim signoff/visel.toml ramp --corner tt
 
 pending:
 	@cat signoff/pending

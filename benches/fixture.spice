@@ -17,15 +17,16 @@ cirefout irefsrc 0 1p
 rirefpin irefsrc iref 1k
 
 * ENABLE AND TRIM PINS
+* The trim register's outputs follow the supply, as the microcontroller's do.
 * enable starts at en_start, falls at t_disable and rises at t_enable
 ven ensrc 0 pwl(0 {en_start} {t_disable} {en_start} {t_disable + en_edge} 0 {t_enable} 0 {t_enable + en_edge} {vdd})
 ren ensrc en 1k
 cen en 0 100f
-vtrim4 trim4src 0 {trim4 * vdd}
-vtrim3 trim3src 0 {trim3 * vdd}
-vtrim2 trim2src 0 {trim2 * vdd}
-vtrim1 trim1src 0 {trim1 * vdd}
-vtrim0 trim0src 0 {trim0 * vdd}
+etrim4 trim4src 0 vdd 0 {trim4}
+etrim3 trim3src 0 vdd 0 {trim3}
+etrim2 trim2src 0 vdd 0 {trim2}
+etrim1 trim1src 0 vdd 0 {trim1}
+etrim0 trim0src 0 vdd 0 {trim0}
 rtrim4 trim4src trim4 1k
 rtrim3 trim3src trim3 1k
 rtrim2 trim2src trim2 1k

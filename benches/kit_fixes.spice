@@ -10,6 +10,4 @@ altermod d.{$frame}.xresn.xd1.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=90
 altermod d.{$frame}.xresn.xd2.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=900
 altermod d.{$frame}.xresn.xd3.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=900
 altermod d.{$frame}.xresn.xd4.dsky130_fd_pr__model__parasitic__diode_ps2dn rs=900
-altermod d.{$frame}.xstart.xdsettlep.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=900
-altermod d.{$frame}.xstart.xdsettlen.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=900
 altermod d.{$frame}.xstart.xdbypass.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=900

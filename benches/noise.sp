@@ -15,7 +15,16 @@ set frame = xdut.xframe
 noise v(outp, outn) vstim dec 40 20 20k 1
 let vout_uv = onoise_total * 1e6
 print vout_uv
-setplot noise1
+* the spectra sit in the plot before the integrated totals
+setplot previous
+
+* A solver that lands in the OTA's second stable state gives a dead channel and a falsely low figure, so the
+* run stops unless the in-band transfer of this very analysis is near 0 dB.
+let band_gain_db = mean(db(onoise_spectrum / inoise_spectrum))
+print band_gain_db
+if abs(band_gain_db) > 1.5
+  echo "Error: the noise run's in-band transfer is $&band_gain_db dB, so its operating point is not the working one"
+end
 write noise.raw all
 .endc
 .end

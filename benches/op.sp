@@ -18,6 +18,9 @@ else
   let input_offset_mv = 1e3 * offset_p
 end
 let vcm_out = (v(outp) + v(outn)) / 2
+if abs(vcm_out - 0.55 * v(vdd)) > 0.05
+  echo "Error: the outputs sit at $&vcm_out V, so the operating point is not the working one"
+end
 print v(sensor) v(xdut.inn) v(xdut.xframe.folp) v(xdut.xframe.foln) vcm_out input_offset_mv
 
 * stacks: tail, pair, output bottom and top, cmfb tail, follower sink

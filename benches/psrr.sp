@@ -11,12 +11,18 @@ set frame = xdut.xframe
 .include $ROOT/benches/kit_fixes.spice
 .include $ROOT/benches/steer.spice
 ac lin 1 217 217
+set first = "$curplot"
 let signal = mag(v(outp) - v(outn))
+let signal_db = db(signal)
+print signal_db
+if abs(signal_db) > 1.5
+  echo "Error: the signal gain is $&signal_db dB, so the operating point is not the working one"
+end
 alter vstim acmag=0
 alter vdd acmag=0.01
 ac lin 1 217 217
 let ripple = mag(v(outp) - v(outn))
-let psrr_217_db = db(ac1.signal * 0.01 / ripple)
+let psrr_217_db = db({$first}.signal * 0.01 / ripple)
 print psrr_217_db
 .endc
 .end

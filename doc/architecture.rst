@@ -61,11 +61,12 @@ open the differential loop at the OTA inputs without a probe inside the IP.
      - res_high_po sense resistors (4.4 Mohm) with MIM bypass, nfet pair in weak inversion against vcm, mirror
        into the diode that sets the steered bleed gates (vcmfb)
    * - pseudores
-     - nfet source follower from one output (the level shift), then three nfet_01v8 in series in deep n-well to
-       the opposite input, with the pwell to deep n-well diodes in the schematic
+     - nfet source follower from one output (the level shift, bulk on its source), then three nfet_01v8 0.42/5
+       in series in deep n-well to the opposite input, and the fast-settle switch as three nfet 0.42/1, one
+       across each chain device in that device's p-well, with the pwell to deep n-well diodes in the schematic
    * - startup
-     - triple-well fast-settle switch across each pseudores chain, a switch across the vcm filter, an nfet
-       pull-down on each output, and a current-starved delay with an early and a late tap
+     - the settle line for the fast-settle switches, a switch across the vcm filter, an nfet pull-down on each
+       output, and a current-starved delay with an early and a late tap
    * - biasgen
      - iref diode, mirrors and replica bias for the ota and cmfb, 1 uA follower sinks, the start-up delay
        current, the 0.55 vdd divider of res_high_po with its own pseudo-resistor filter, power-down pulls
@@ -96,6 +97,17 @@ The sequence after enable rises:
 
 The vcm divider stays on in power-down and the bypass is closed then, so vcm is settled when the bypass opens.
 
+Only a power-down takes the OTA out of its second stable state. A guard in the cmfb that would do it while
+enabled was reviewed and rejected (doc/design_review.rst, third review).
+
+Fast-settle switch
+------------------
+
+The switch that ties each input to its follower node is split into three, one across each chain device and in
+that device's own p-well. Every switch junction then sees only one device's share of the voltage between input
+and follower node, which reaches about 0.25 V at the THD row. A single switch with its p-well on the follower
+node put that whole voltage across its input-side junction, whose forward current gave 0.29% THD at ff_hot.
+
 Operating point
 ---------------
 
@@ -109,18 +121,24 @@ Operating point
    * - tt
      - 1.80 V
      - 0.99 V
-     - about 0.35 V
+     - 0.35 V
    * - ss_cold
      - 1.62 V
      - 0.89 V
-     - about 0.25 V
+     - 0.22 V
    * - ff_hot
      - 1.98 V
      - 1.09 V
-     - about 0.45 V
+     - 0.50 V
 
 The bench op prints the saturation margin of each stack at every corner, and the row headroom holds the least
-of them above 50 mV.
+of them above 50 mV. The chain is about 3 Tohm at tt and 155 Gohm at ff_hot, so f_low runs from about 1.4 mHz
+at ss_cold to 0.42 Hz at ff_hot (bench ac, schematic).
+
+ngspice's operating point can land in the second stable state. The small-signal benches therefore solve a first
+operating point with the outputs tied to 0.55 vdd, open the ties, and stop with an error when the analysis
+itself shows a dead channel (benches/operating_point.spice, the in-band check of bench noise, the signal check
+of bench psrr).
 
 Benches
 -------

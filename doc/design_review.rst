@@ -110,6 +110,217 @@ First review of the plan
      - A reverse-biased junction on an input node leaks through a teraohm, so 1 pA moves the input by 0.15 V
        at ff_hot.
      - risks noise, f_low
-     - The fast-settle switch is a triple-well nfet whose p-well follows the follower side, and each chain is
-       oriented so that well leakage flows to the follower end.
+     - Each chain is oriented so that well leakage flows to the follower end. The fast-settle switch sits in
+       the chain's own p-wells (fourth review).
      - row dc_inputs at ff_hot
+
+Second review: the changed start-up plan
+----------------------------------------
+
+The start-up plan gained output pull-downs during power-down, a rule that enable stays low until the supply
+is steady, and a start-up bench that checks the settled common mode against 0.55 vdd. The review of that plan
+worked these cases. Figures marked "model check" came from single-device runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The pseudo-resistor table was wrong: three 0.42/4 devices give 3.0 Tohm at tt, 40 Tohm at ss_cold and
+       0.145 Tohm at ff_hot (model check). With gmin at 1e-15, the current gmin puts into the two inner chain
+       nodes sets each input 43 mV from its follower node at ss_cold.
+     - risks dc_inputs
+     - Chain of three 0.42/5 devices (155 Gohm at ff_hot), gmin at 1e-18 in signoff/visel.toml.
+     - row dc_inputs at ss_cold (0.13 mV, run op, schematic)
+   * - R2
+     - Real p-well leakage at ff_hot (105 fA for a 25 um2 well) into the inner chain nodes moves the input by
+       about 14 mV.
+     - minor
+     - Wells kept small (10 um2 inner wells, estimated), the first well shared with the follower.
+     - row dc_inputs at ff_hot (6.9 mV, run op, schematic)
+   * - R3
+     - A tone that plays while the fast-settle switches open stores its value on Cf, which uses most of the
+       52 mV of output margin at ss_cold.
+     - risks thd, main
+     - The main bench starts its tone at zero phase 0.5 ms after enable, well after the switches open.
+     - bench main
+   * - R4
+     - A divider of 2 x 4 Mohm gives 0.50 vdd, not 0.55 vdd.
+     - minor
+     - 9 units over 11 units of 400 kohm.
+     - row startup (the 50 mV common-mode check)
+   * - R5
+     - The start-up run with both outputs at vdd tests nothing, because enable is low at t = 0 and the
+       pull-downs clear the outputs before the bias is up.
+     - minor
+     - The start-up bench now starts enabled in the second stable state, and a 10 us power-down (the pin's
+       minimum) must clear it.
+     - rows startup, startup_mm
+   * - R6
+     - The SAR reset kicks the output common mode by 12 mV to 14 mV every 5 us, so a 10 mV window on the
+       continuous waveform never closes.
+     - risks startup
+     - settle_us is judged on the SAR samples at the end of tracking. The reset level is vdd/2.
+     - tests/test_post.py, bench startup
+   * - R7
+     - The pair's gate capacitance (2.1 pF) was left out of the noise gain, so pair flicker is about 7.4 uV
+       against a 5 uV line.
+     - minor
+     - Noise budget recounted with the gate capacitance. The total stays under the 20 uV limit.
+     - row noise (8.9 uV at tt, run noise, schematic)
+   * - R8
+     - The 500/1 pair shows 2.2 dB less white noise than 2qI in ngspice (model check).
+     - minor
+     - Recorded as the kit model's figure in doc/noise_checks.rst, with the reason.
+     - known-answer bench ka_pair_noise
+   * - R9
+     - With the follower's bulk at vss its shift is 0.70 V, not 0.64 V.
+     - minor
+     - The follower's bulk is tied to its source, in the p-well it shares with the first chain device.
+     - bench op (input levels)
+   * - R10
+     - The corner crossings of the specification (slow and cold, fast and hot at low supply, passives
+       against transistors) are not what the plan ran.
+     - minor
+     - Later: the crossing runs outside CI.
+     - pending: crossings
+   * - R11
+     - If startup_mm ran at every corner, the CPU total would pass 30 minutes on one core.
+     - minor
+     - startup_mm runs at tt alone, as the locked row says.
+     - CI time in the README
+
+Cases from the second reading of the plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The OTA has a second stable state with both outputs at vdd. The followers lift the inputs to
+       1.16 V, the pair is cut off, the loads hold the outputs high, and the cmfb can only turn the bleed off.
+       Nothing got it out. The DC solver also lands there at ss_cold.
+     - blocks every row
+     - Pull-downs on both outputs while enable is low, released at the early tap once the bias is up.
+     - rows startup, startup_mm: the bench starts in that state
+   * - C2
+     - With enable tied to vdd on a 10 ms supply ramp, the delay ends at about 1.2 V and the vcm filter
+       freezes near 0.66 V for seconds.
+     - risks startup
+     - enable must stay low until vdd has been in range and steady for 100 us, and enable tied to vdd is not
+       supported. The vcm divider stays on in power-down, so vcm is settled when the bypass opens.
+     - bench ramp (make ramp, outside CI)
+   * - C3
+     - settle_us compared the common mode with its own final value, so a channel stuck high or a frozen vcm
+       passed.
+     - risks startup
+     - The start-up measurement fails unless the final common mode lies within 50 mV of 0.55 vdd, taken
+       from the supply.
+     - tests/test_measure.py, tests/test_post.py, rows startup and startup_mm
+
+Third review: a common-mode latch guard
+---------------------------------------
+
+To leave the second stable state without a power-down, a guard was proposed in the cmfb: a copy of the
+sense-side current against a fixed 3.5 uA sink, driving a pull-down on each output. The review showed that it
+fails, so it was not built. Recovery from that state needs a power-down of at least 10 us, as the enable pin's
+rule says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The guard trips 33 mV to 39 mV above vcm (model check), while the normal start-up overshoot is
+       +110 mV at tt, so it fires on every start-up.
+     - risks startup, pm_cmfb
+     - Not built.
+     - none needed
+   * - G2
+     - When the guard releases at vcm + 35 mV, the inputs still hold 0.4 of their high level on the input
+       capacitors (0.85 V at tt, 0.67 V at ss_cold), too high for the pair to carry the loads' 10 uA. They
+       drain only through the pseudo-resistors, over seconds.
+     - risks startup
+     - Not built. A guard would have to restart the whole start-up sequence.
+     - none needed
+   * - G3
+     - In its linear range the guard loop crosses over near 9 MHz against a node pole near 0.8 MHz, about 5 deg
+       of phase margin (estimate).
+     - risks startup
+     - Not built.
+     - none needed
+   * - G4
+     - The cmfb pair's Vgs is 0.585 V to 0.635 V with body effect (model check), so the cmfb tail keeps
+       about 0.26 V at ss_cold, not 0.3 V.
+     - minor
+     - Accepted. The bench op prints the cmfb tail's margin at every corner.
+     - row headroom
+   * - G5
+     - "Power-down pulls of every bias line" would pull vcm too, against the divider that stays on.
+     - minor
+     - vcm is no bias line here. biasgen pulls the OTA and cmfb lines only.
+     - bench supply (power-down current)
+
+Fourth review: the split fast-settle switch
+-------------------------------------------
+
+A single fast-settle switch with its p-well on the follower node gave 0.29% THD at ff_hot. The plan moved the
+switch into pseudores as three switches, one across each chain device and in that device's p-well. The review
+built one chain with its switches and found no fault that blocks a row. At ff_hot the open switches' junctions
+now put about 0.004% of THD into the input, against 0.2% for the single switch (model check).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the kit's rs of 900e-12 the well diodes leak nothing in ngspice. Restored to 900, a 21 um2 well
+       leaks 95 fA at ff_hot and lifts the input 13.4 mV above its follower node (model check).
+     - risks dc_inputs
+     - Every deck restores rs (benches/kit_fixes.spice). The inner wells stay at 10.1 um2, with each switch's
+       diffusion shared with its device's.
+     - row dc_inputs at ff_hot (8.3 mV, run signoff, schematic)
+   * - S2
+     - Each open switch (540 Gohm) sits across a 54 Gohm device at ff_hot, so the chain falls from 162 Gohm to
+       148 Gohm, under its 150 Gohm noise line.
+     - minor
+     - Accepted. The noise line moves from about 7.2 uV to 7.3 uV against 8 uV.
+     - row noise at ff_hot (14.2 uV, run signoff, schematic)
+   * - S3
+     - gmin of 1e-15 would read the ss_cold chain 14 times low.
+     - minor
+     - gmin is 1e-18.
+     - [spice] options of signoff/visel.toml
+   * - S4
+     - The plan's chain figures were for 0.42/4 devices. For 0.42/5 they are 3.2 Tohm, 39 Tohm and
+       0.162 Tohm (model check).
+     - minor
+     - Figures corrected in doc/architecture.rst.
+     - bench ac (f_low at each corner)
+   * - S5
+     - While settling, the closed switches (45 kohm in series) add a pole and a zero near 442 kHz and 1.41 MHz
+       to the feedback factor, about 10 deg at the crossover. The stability bench runs with the switches open.
+     - minor
+     - Later: a loop-gain run with the switches closed.
+     - rows startup and startup_mm show settling without ringing at every corner

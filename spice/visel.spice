@@ -15,15 +15,15 @@ xframe vdd vss sensor inn outp outn vcm vb_tail vb_pload vb_pcas vb_ncas vb_blee
 * Top plates on the inputs. 2.506 pF lands the tt gain near -0.02 dB with the parasitics counted.
 xcfp inn outp sky130_fd_pr__cap_mim_m3_1 W=35.25 L=35.25 MF=1 m=1
 xcfn inp outn sky130_fd_pr__cap_mim_m3_1 W=35.25 L=35.25 MF=1 m=1
-xresp vdd vss outp folp inn pseudores
-xresn vdd vss outn foln inp pseudores
+xresp vdd vss outp folp inn settle pseudores
+xresn vdd vss outn foln inp settle pseudores
 
 * MATCHING CAPACITOR
 xtrim vdd vss inn trim4 trim3 trim2 trim1 trim0 trim
 
 * BIAS AND START-UP
 xbias vdd vss iref en vcm_div vcm idelay folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
-xstart vdd vss en idelay inp inn folp foln vcm_div vcm outp outn startup
+xstart vdd vss en idelay settle vcm_div vcm outp outn startup
 
 * WIRE LOADS
 cwireinp inp vss 15f

@@ -252,7 +252,7 @@ def biasgen():
 
 
 def startup():
-    s = Sheet(['vdd', 'vss', 'en', 'idelay', 'inp', 'inn', 'folp', 'foln', 'vcm_div', 'vcm', 'outp', 'outn'])
+    s = Sheet(['vdd', 'vss', 'en', 'idelay', 'settle', 'vcm_div', 'vcm', 'outp', 'outn'])
 
     # enable buffer
     s.nfet('MENN1', 0.42, 0.5, 1, 'en_b', 'en', 'vss', 'vss', 'enable buffer, L=0.5 for leakage')
@@ -287,11 +287,7 @@ def startup():
     s.nfet('MSETN2', 0.42, 0.5, 1, 'settle_mid', 'en_buf', 'vss', 'vss', 'settle nand, L=0.5 for leakage')
     s.newrow()
 
-    # fast-settle switches and vcm bypass, each in its own p-well
-    s.nfet('MSETTLEP', 0.42, 1, 1, 'inn', 'settle', 'folp', 'folp', 'small, zero-bias junction on inn')
-    s.diode('DSETTLEP', 'folp', 'vdd', 16, 16, 'p-well to deep n-well, 4 x 4 um')
-    s.nfet('MSETTLEN', 0.42, 1, 1, 'inp', 'settle', 'foln', 'foln', 'small, zero-bias junction on inp')
-    s.diode('DSETTLEN', 'foln', 'vdd', 16, 16, 'p-well to deep n-well, 4 x 4 um')
+    # vcm bypass, in its own p-well; the fast-settle switches sit in pseudores
     s.nfet('MBYPASS', 0.42, 1, 1, 'vcm', 'settle', 'vcm_div', 'vcm_div', 'small, zero-bias junction on vcm')
     s.diode('DBYPASS', 'vcm_div', 'vdd', 16, 16, 'p-well to deep n-well, 4 x 4 um')
     s.newrow()
@@ -303,15 +299,22 @@ def startup():
 
 
 def pseudores():
-    s = Sheet(['vdd', 'vss', 'out', 'fol', 'in'])
+    s = Sheet(['vdd', 'vss', 'out', 'fol', 'in', 'settle'])
     s.nfet('MF', 2, 2, 1, 'vdd', 'out', 'fol', 'fol', 'follower, 0.64 V shift at 1 uA')
     s.nfet('M1', 0.42, 5, 1, 'n1', 'n1', 'fol', 'fol', '150 G at ff_hot, well on fol')
     s.nfet('M2', 0.42, 5, 1, 'n2', 'n2', 'n1', 'n1', 'as M1, well leaks to fol')
     s.nfet('M3', 0.42, 5, 1, 'in', 'in', 'n2', 'n2', 'as M1, drain only on in')
     s.newrow()
-    s.diode('D1', 'fol', 'vdd', 24, 20, 'pwell of MF and M1, 4 x 6 um')
-    s.diode('D2', 'n1', 'vdd', 10.1, 15.7, 'pwell of M2, 1.6 x 6.3 um')
-    s.diode('D3', 'n2', 'vdd', 10.1, 15.7, 'pwell of M3, 1.6 x 6.3 um')
+
+    # Fast-settle switch split across the chain, each part in the well of the device it shorts, so that
+    # no junction sees more than one device's share of the signal between fol and in.
+    s.nfet('MS1', 0.42, 1, 1, 'n1', 'settle', 'fol', 'fol', 'shorts M1, in its well')
+    s.nfet('MS2', 0.42, 1, 1, 'n2', 'settle', 'n1', 'n1', 'shorts M2, in its well')
+    s.nfet('MS3', 0.42, 1, 1, 'in', 'settle', 'n2', 'n2', 'shorts M3, in its well')
+    s.newrow()
+    s.diode('D1', 'fol', 'vdd', 24, 20, 'pwell of MF, M1 and MS1, shared drains')
+    s.diode('D2', 'n1', 'vdd', 10.1, 15.7, 'pwell of M2 and MS2, shared drains')
+    s.diode('D3', 'n2', 'vdd', 10.1, 15.7, 'pwell of M3 and MS3, shared drains')
     s.diode('D4', 'vss', 'vdd', 120, 44, 'deep n-well, 10 x 12 um', model='model__parasitic__diode_ps2dn')
     s.write(CELLS + '/pseudores.sch')
 

@@ -1,15 +1,17 @@
 """Start-up time of the channel as its SAR samples see it, and its settled common mode."""
 
+import sys
+
 from . import measure, post, raw
 
 HOLD_DELAY = 100e-9
 TOLERANCE = 10e-3
 
 
-def figures(folder=None, vdd=None):
+def figures(folder=None, vdd=None, name="startup.raw"):
     folder = folder or post.run_folder()
     vdd = vdd or post.supply()
-    plot = raw.last_plot(folder / "startup.raw", "Transient")
+    plot = raw.last_plot(folder / name, "Transient")
     time = post.vector(plot, "time")
     rising = measure.falling_edges(time, -post.vector(plot, "v(en)"), -vdd / 2)
     if rising.size != 1:
@@ -24,4 +26,4 @@ def figures(folder=None, vdd=None):
 
 
 if __name__ == "__main__":
-    post.main(figures)
+    post.main(lambda: figures(name=sys.argv[1]) if len(sys.argv) > 1 else figures())

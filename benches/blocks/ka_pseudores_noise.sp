@@ -8,7 +8,7 @@ isink fol 0 1u                                $ biasgen follower sink
 iprobe 0 in dc 0 ac 1                         $ noise input, so inoise is the short-circuit current
 btemp celsius 0 v=temper
 
-xpr vdd 0 out fol in pseudores
+xpr vdd 0 out fol in 0 pseudores
 
 * LONE WELL
 * One pw2dn junction at the bias of n2, its anode held by a source, reads its own shot noise.

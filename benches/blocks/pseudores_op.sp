@@ -13,7 +13,7 @@ isink fol 0 1u                                $ biasgen follower sink
 iprobe 0 in dc 0 ac 1
 btemp celsius 0 v=temper
 
-xpr vdd 0 out fol in pseudores
+xpr vdd 0 out fol in 0 pseudores
 
 .include $ROOT/build/cells/pseudores.spice
 

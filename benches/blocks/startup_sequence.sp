@@ -1,5 +1,6 @@
 startup sequence from power-down, with the outputs held high
 .include $ROOT/build/cells/startup.spice
+.include $ROOT/build/cells/pseudores.spice
 
 * SUPPLY AND ENABLE
 Vdd vdd 0 {vdd}
@@ -13,12 +14,13 @@ Vbias bias_on 0 dc 0 pwl(0 0 7u 0 7.1u 1)
 Vdelay delay_supply 0 {vdd}
 Bdelay delay_supply idelay I=0.2u*v(bias_on)*min(1, max(0, ({vdd}-v(idelay))/0.1))
 
-* PSEUDO-RESISTOR STAND-INS
-Vfollow follow 0 0.35
-Rfolp follow folp 1Meg
-Rfoln follow foln 1Meg
-Rchainp folp inn_node 1T
-Rchainn foln inp_node 1T
+* PSEUDO-RESISTORS
+* Each chain, with its fast-settle switches, follows a 0.99 V output stand-in, and 1 uA sinks stand in for biasgen.
+Vfollow follow 0 0.99
+xresp vdd vss follow folp inn_node settle pseudores
+xresn vdd vss follow foln inp_node settle pseudores
+Isinkp folp 0 1u
+Isinkn foln 0 1u
 * Cf with C0 or the sensor on each input, so that the switches' charge lands on a realistic node.
 Cinn inn_node 0 5.8p
 Cinp inp_node 0 5.8p
@@ -40,7 +42,7 @@ Rpulln pull outn 20k
 Coutp outp 0 13.7p
 Coutn outn 0 13.7p
 
-xstart vdd vss en idelay inp inn folp foln vcm_div vcm outp outn startup
+xstart vdd vss en idelay settle vcm_div vcm outp outn startup
 
 * Both outputs start at 1.8 V, so the first microsecond shows the pull-down discharge.
 .ic v(outp)=1.8 v(outn)=1.8
@@ -49,11 +51,15 @@ xstart vdd vss en idelay inp inn folp foln vcm_div vcm outp outn startup
 set noaskquit
 
 * The kit's pw2dn diode reads rs per um2 of area, which would put about 1e10 S on each well node.
-altermod d.xstart.xdsettlep.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=900
-altermod d.xstart.xdsettlen.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=900
+altermod d.xresp.xd1.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=900
+altermod d.xresp.xd2.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=900
+altermod d.xresp.xd3.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=900
+altermod d.xresn.xd1.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=900
+altermod d.xresn.xd2.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=900
+altermod d.xresn.xd3.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=900
 altermod d.xstart.xdbypass.dsky130_fd_pr__model__parasitic__diode_pw2dn rs=900
 
-save v(vdd) v(en) v(idelay) v(xstart.hold) v(xstart.settle) v(outp) v(outn) v(inp) v(inn) v(folp) v(foln) v(vcm) v(vcm_div) i(vdd) i(vleak_inp) i(vleak_inn) i(vleak_vcm)
+save v(vdd) v(en) v(idelay) v(xstart.hold) v(settle) v(outp) v(outn) v(inp) v(inn) v(folp) v(foln) v(vcm) v(vcm_div) i(vdd) i(vleak_inp) i(vleak_inn) i(vleak_vcm)
 tran 10n 70u 0 50n
 
 * TAPS
@@ -63,7 +69,7 @@ let t_early = -1
 let t_late = -1
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_early when v(xstart.hold)=$&half fall=1
-meas tran t_late when v(xstart.settle)=$&half fall=1
+meas tran t_late when v(settle)=$&half fall=1
 let early_us = (t_early - t_en)*1e6
 let late_us = (t_late - t_en)*1e6
 let ramp_early = -1
@@ -89,11 +95,11 @@ let settle_between = -1
 let hold_after = -1
 let settle_after = -1
 meas tran hold_off find v(xstart.hold) at=4u
-meas tran settle_off find v(xstart.settle) at=4u
+meas tran settle_off find v(settle) at=4u
 meas tran hold_between find v(xstart.hold) at=$&t_between
-meas tran settle_between find v(xstart.settle) at=$&t_between
+meas tran settle_between find v(settle) at=$&t_between
 meas tran hold_after find v(xstart.hold) at=69u
-meas tran settle_after find v(xstart.settle) at=69u
+meas tran settle_after find v(settle) at=69u
 echo "hold: $&hold_off V off, $&hold_between V between taps, $&hold_after V settled"
 echo "settle: $&settle_off V off, $&settle_between V between taps, $&settle_after V settled"
 
@@ -139,7 +145,7 @@ let leak_vcm = i(vleak_vcm)*1e15
 let idd_settled = -i(vdd)*1e12
 let ramp = v(idelay)
 let hold = v(xstart.hold)
-let settle = v(xstart.settle)
+let settle = v(settle)
 echo "settled operating point: ramp $&ramp V, hold $&hold V, settle $&settle V"
 echo "leakage into the cell (fA): inn $&leak_inn, inp $&leak_inp, vcm $&leak_vcm; supply $&idd_settled pA"
 .endc

@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each entry is a failure met while building the channel: what failed, its cause, and the fix.
+
+OTA stuck with both outputs at vdd
+----------------------------------
+
+- Failed: ngspice's operating point at ss_cold put both outputs at vdd with the pair cut off, and the
+  first stand-in start-up left the channel there from power-down.
+- Cause: the OTA has a second stable state. The followers lift the inputs with the outputs, and above about
+  1.3 V of output the pair has no headroom left, so only the loads conduct.
+- Fix: pull-downs on both outputs while enable is low, released at the early tap. The start-up bench starts in
+  that state and must leave it. In the small-signal benches a first operating point is solved with the outputs
+  tied to 0.55 vdd through 1 kohm, then the ties are opened (benches/operating_point.spice).
+
+vcm frozen low after start-up
+-----------------------------
+
+- Failed: with the divider switched off in power-down, vcm reached only about 89% of 0.55 vdd when the
+  bypass opened, and its 60 Tohm filter then held that for seconds.
+- Cause: the divider's 2 Mohm into the 5 pF filter capacitor has a time constant of 10 us against a 20 us
+  delay.
+- Fix: the divider stays on in power-down (0.23 uA), and the bypass is closed then, so vcm is settled
+  before enable rises.
+
+Teraohm nodes lost to the kit's well diodes
+-------------------------------------------
+
+- Failed: with the pw2dn diodes in the schematic, the pseudo-resistor's input sat at 0 V and the chain read
+  1 Tohm instead of 3 Tohm at tt. vcm_div solved at 0.43 V in the start-up bench.
+- Cause: the kit's pw2dn and ps2dn models carry rs = 900e-12, which ngspice divides by the junction area,
+  about 1e10 S on each well node. Next to a teraohm node the solution is lost in rounding, with no warning.
+- Fix: every deck sets rs back to 900 (ohm um2) on each such diode before its first analysis
+  (benches/kit_fixes.spice).
+
+Pseudo-resistor noise read 30 dB low
+------------------------------------
+
+- Failed: .noise put the pseudo-resistors at 0.08 uV of output noise at tt.
+- Cause: the kit's holistic thermal noise model (tnoimod 1) reads a zero-biased device far under its Nyquist
+  noise 4kT Re(Y). The known-answer bench shows -26.5 dB to -29.8 dB for the channel part.
+- Fix: the noise deck puts the six chain devices on the charge-based model (tnoimod 0), which the same bench
+  puts within 1.5 dB of 4kT Re(Y) (benches/pseudores_noise.spice). The pseudo-resistor group now reads
+  2.0 uV at tt.
+
+Input offset from gmin at ss_cold
+---------------------------------
+
+- Failed: each input sat 41 mV from its follower node at ss_cold.
+- Cause: gmin (1e-15 S) across each p-well to deep n-well junction pushes 1.4 fA into the inner chain nodes,
+  and the chain is 30 Tohm at ss_cold.
+- Fix: gmin at 1e-18, which the specification's "1e-15 or less" allows. The offset is 0.13 mV.
+
+Loop-gain phase off by 360 deg
+------------------------------
+
+- Failed: one common-mode loop reported 426 deg of phase margin.
+- Cause: the continuous phase of the loop gain started one turn off.
+- Fix: the stability bench folds the margin into -180 deg to 180 deg.
+
+THD at ff_hot from the fast-settle switch
+-----------------------------------------
+
+- Failed: THD of the SAR samples was 0.29% at ff_hot against 0.1% (0.013% at tt).
+- Cause: the open fast-settle switch had its p-well on the follower node, so its input-side junction saw the
+  whole 0.25 V between follower node and input at the THD row and conducted in forward bias. A run with that
+  junction removed gave 0.038%.
+- Fix: the switch is split into three inside pseudores, one across each chain device in that device's p-well.
+  THD at ff_hot is now 0.072%.
+
+Operating point in the second stable state
+------------------------------------------
+
+- Failed: at ss_cold, 8 of 20 psrr samples read 15 dB to 29 dB and one stability run found no crossover.
+- Cause: ngspice's direct Newton iteration does not converge at ss_cold, and the gmin stepping that follows
+  lands in either stable state, whatever ties or nodesets came before.
+- Fix: with the split switch the runs land in the working state, but nothing guarantees it. Bench noise and
+  bench psrr now stop with an error when their own transfer shows a dead channel, and bench op does when the
+  outputs sit away from 0.55 vdd, so a run in the wrong state fails instead of passing.

@@ -25,7 +25,50 @@ and loads carry only 1-k of it and add less noise.
 
 ## Results
 
-RESULTS_TABLE
+Figures from one `signoff run signoff/visel.toml` on the schematic netlists (the xschem leaves with junction
+areas and estimated wire loads, no layout yet), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and
+ff_hot (1.98 V, 70 C, res and cap low), with 20 mismatch samples a corner for psrr and 5 at tt for startup_mm.
+Its verdict was SIGNOFF OPEN: every transistor row is met, and the rows of the Python model stand in
+signoff/pending because the model is not built yet. The noise row is an estimate from .noise, with the
+pseudo-resistors on the kit's charge-based noise model (doc/noise_checks.rst explains why). Rows gain and noise
+will judge the extracted core once it is drawn.
+
+| Row | Limit | Worst | Where | Least to greatest | Status |
+|---|---|---|---|---|---|
+| gain | at least -1, at most 1 dB | -0.72032 dB | ss_cold | -0.72032 to 0.68418 | met on the schematic |
+| f_low | at most 5 Hz | 0.42043 Hz | ff_hot | 0.0013881 to 0.42043 | met on the schematic |
+| f_high | at least 40000 Hz | 2.66e+06 Hz | tt | 2.66e+06 to 2.6933e+06 | met on the schematic |
+| noise | at most 20 uV | 14.207 uV | ff_hot | 8.868 to 14.207 | met on the schematic |
+| thd | at most 0.1 % | 0.071652 % | ff_hot | 0.0091521 to 0.071652 | met on the schematic |
+| psrr | at least 40 dB | 56.946 dB | ss_cold sample 20 | 56.946 to 105.26 | met on the schematic |
+| supply | at most 250 uA | 144.19 uA | tt | 144.19 to 144.19 | met on the schematic |
+| main_typ | at least -1, at most 1 dB | -0.0060013 dB | tt | -0.0060013 to -0.0060013 | met on the schematic |
+| main | at least -1, at most 1 dB | -0.70805 dB | ss_cold | -0.70805 to 0.70786 | met on the schematic |
+| pm_main | at least 60 deg | 79.057 deg | tt | 79.057 to 79.413 | met on the schematic |
+| pm_cmfb | at least 45 deg | 65.059 deg | ff_hot | 65.059 to 67.325 | met on the schematic |
+| startup | at most 1000 us | 21.344 us | ss_cold | 16.344 to 21.344 | met on the schematic |
+| startup_mm | at most 1000 us | 16.344 us | tt sample 1 | 16.344 to 16.344 | met on the schematic |
+| dr_typ | at least 85 dB |  |  |  | not measured |
+| model_noise | at most 1.5 dB |  |  |  | not measured |
+| dr_worst | at least 85 dB |  |  |  | not measured (stretch) |
+| out_1pct | at least 0.6 V |  |  |  | not measured (stretch) |
+| k_gain | no limit |  |  |  | not measured (stretch) |
+| dc_inputs | at most 10 mV | 8.2779 mV | ff_hot | 0.36454 to 8.2779 | met on the schematic |
+| headroom | at least 50 mV | 98.345 mV | ss_cold | 98.345 to 151.27 | met on the schematic |
+
+At tt the OTA input devices carry 49.5 uA each, the bleed sinks 39.5 uA, and the fold diodes, mirrors, cascodes
+and loads 9.9 uA, so k is 0.80 (bench noise, schematic). The channel draws 144 uA enabled and idle and 1.8 uA from
+the supply in power-down, a figure that includes the bench's reference source and the 0.23 uA vcm divider
+(bench supply, tt, schematic).
+
+## Using it
+
+Ports, blocks and the start-up sequence are described in doc/architecture.rst. Two rules hold for the enable pin:
+
+- enable must stay low until vdd has been inside 1.62 V to 1.98 V and steady for 100 us. enable tied to vdd is
+  not supported.
+- A power-down lasts at least 10 us. The OTA has a second stable state with both outputs at vdd, and only a
+  power-down takes it out (doc/design_review.rst, case C1).
 
 ## Running it
 
