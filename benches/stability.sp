@@ -52,6 +52,10 @@ foreach track 1 0
   let loop = -1 / (1 - 1 / (2 * ({$first}.ix1 * vx2 - {$first}.vx1 * ix2) + {$first}.vx1 + ix2))
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
+  meas ac low_gain find loop_db at=100
+  if low_gain < 20
+    echo "Error: the loop gain at 100 Hz is $&low_gain dB, so the operating point is not the working one"
+  end
   meas ac crossover when loop_db=0 fall=last
   meas ac phase_at find loop_deg at=crossover
   let margin = 180 + phase_at
@@ -81,6 +85,10 @@ foreach track 1 0
   let loop = -1 / (1 - 1 / (2 * ({$first}.ix1 * vx2 - {$first}.vx1 * ix2) + {$first}.vx1 + ix2))
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
+  meas ac low_gain find loop_db at=100
+  if low_gain < 20
+    echo "Error: the loop gain at 100 Hz is $&low_gain dB, so the operating point is not the working one"
+  end
   meas ac crossover when loop_db=0 fall=last
   meas ac phase_at find loop_deg at=crossover
   let margin = 180 + phase_at

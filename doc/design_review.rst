@@ -323,4 +323,4 @@ now put about 0.004% of THD into the input, against 0.2% for the single switch (
        to the feedback factor, about 10 deg at the crossover. The stability bench runs with the switches open.
      - minor
      - Later: a loop-gain run with the switches closed.
-     - rows startup and startup_mm show settling without ringing at every corner
+     - not covered yet

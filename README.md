@@ -82,7 +82,8 @@ On a fresh machine with the kit under $PDK_ROOT, xschem, ngspice and signoff:
 The test command is `make check`: the pytest known-answer tests of the measurement code, then
 `signoff run signoff/visel.toml`. signoff is a tool this project needs and does not contain. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending, which CI prints.
+signoff/pending, which CI prints. On 8 cores a whole `bash .ci/run` from a clean clone took 162 s (CI aims
+at 30 minutes), of which `signoff run` took about 145 s.
 
 ## Layout of the repository
 
