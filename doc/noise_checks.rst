@@ -177,3 +177,18 @@ analysis, one line per well::
 
 The value 900 is the kit's own figure in the units of its area and gives about 90 ohm, which
 has no effect at these currents.
+
+How the channel benches use this
+--------------------------------
+
+- Every channel deck restores the wells' rs (benches/kit_fixes.spice).
+- The noise deck puts the six chain devices of the two pseudores on tnoimod 0
+  (benches/pseudores_noise.spice), since pass 3 above lands within 1.4 dB of 4kT Re(Y). In the
+  channel's noise run at tt the pseudores group then reads 2.0 uV of the 8.9 uV total, against
+  0.08 uV with the kit's model (bench noise, schematic).
+- The input pair stays on the kit's model, so its white noise reads about 2.2 dB under 2qI in
+  the noise row.
+
+The figures of the two known-answer benches above were taken before the fast-settle switches
+moved into the pseudores cell. The benches were not run again after that change, which adds three
+open switches to the chain.
