@@ -115,38 +115,38 @@ Command (the cell netlist first)::
      - Pass 2
      - Pass 3
    * - 1 Hz
-     - 0.329 pS
-     - 5.45e-33 A²/Hz
-     - -30.7 dB
-     - -12.8 dB
-     - +1.40 dB
+     - 0.336 pS
+     - 5.56e-33 A²/Hz
+     - -27.5 dB
+     - -12.9 dB
+     - +1.32 dB
    * - 10 Hz
-     - 0.387 pS
-     - 6.42e-33 A²/Hz
-     - -30.7 dB
-     - -15.0 dB
-     - +1.39 dB
+     - 0.406 pS
+     - 6.73e-33 A²/Hz
+     - -27.5 dB
+     - -15.5 dB
+     - +1.30 dB
    * - 100 Hz
-     - 0.497 pS
-     - 8.24e-33 A²/Hz
-     - -30.7 dB
+     - 0.506 pS
+     - 8.38e-33 A²/Hz
+     - -27.5 dB
      - -20.9 dB
-     - +1.37 dB
+     - +1.29 dB
    * - 1 kHz
-     - 0.500 pS
-     - 8.29e-33 A²/Hz
-     - -30.7 dB
+     - 0.508 pS
+     - 8.42e-33 A²/Hz
+     - -27.5 dB
      - -21.1 dB
-     - +1.37 dB
+     - +1.29 dB
 
-Pass 1 is compared with its own Re(Y), which is wrong (0.948 pS at every frequency), because
-its operating point is wrong: ``in`` sits at 0 V, 332 mV below fol, and no warning is printed.
+Pass 1 is compared with its own Re(Y), which is wrong (3.29 pS at every frequency), because
+its operating point is wrong: ``in`` sits 396 mV below fol, and no warning is printed.
 
 What this shows:
 
 - The kit's holistic thermal noise model gives the nfet channel at zero drain bias about
-  30 dB less than 4kT Re(Y). In pass 2, with the wells' share taken out, the rest is 26.5 dB
-  (1 Hz) to 29.8 dB (1 kHz) low. The charge-based model comes within 1.4 dB.
+  30 dB less than 4kT Re(Y). In pass 2, with the wells' share taken out, the rest was 26.5 dB
+  (1 Hz) to 29.8 dB (1 kHz) low in the earlier run. The charge-based model comes within 1.3 dB.
 - The deep n-well diodes do make noise, but only once their rs is fixed. In pass 1 their share
   of the output noise is below 1e-7. In pass 2 they give 87% to 97% of it.
 - The lone well shows exactly 2q|I| (0.0 dB, 5.15e-34 A²/Hz). Its 1.61 fA, however, is mostly
@@ -183,12 +183,13 @@ How the channel benches use this
 
 - Every channel deck restores the wells' rs (benches/kit_fixes.spice).
 - The noise deck puts the six chain devices of the two pseudores on tnoimod 0
-  (benches/pseudores_noise.spice), since pass 3 above lands within 1.4 dB of 4kT Re(Y). In the
+  (benches/pseudores_noise.spice), since pass 3 above lands within 1.3 dB of 4kT Re(Y). In the
   channel's noise run at tt the pseudores group then reads 2.0 uV of the 8.9 uV total, against
   0.08 uV with the kit's model (bench noise, schematic).
 - The input pair stays on the kit's model, so its white noise reads about 2.2 dB under 2qI in
   the noise row.
 
-The figures of the two known-answer benches above were taken before the fast-settle switches
-moved into the pseudores cell. The benches were not run again after that change, which adds three
-open switches to the chain.
+The pseudo-resistor table above is from the cell as it is now, with its three fast-settle switches open
+(settle at vss). Before the switches moved into the cell the same bench gave -30.7 dB in pass 1 and
++1.37 dB to +1.40 dB in pass 3. The text's other figures (pass 2's channel share, the lone well, the
+operating points) are from that earlier run and were not taken again.
