@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlist test signoff check typical ramp pending clean
+.PHONY: all netlist test signoff check typical ramp known-answers pending clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -32,6 +32,11 @@ typical: netlist
 
 ramp: netlist
 	signoff sim signoff/visel.toml ramp --corner tt
+
+# Known-answer noise benches, recorded in doc/noise_checks.rst
+known-answers: netlist
+	tools/blocksim benches/blocks/ka_pair_noise.sp tt
+	tools/blocksim benches/blocks/ka_pseudores_noise.sp tt
 
 pending:
 	@cat signoff/pending

@@ -78,6 +78,8 @@ On a fresh machine with the kit under $PDK_ROOT, xschem, ngspice and signoff:
 |---|---|
 | the channel at tt, every bench, results printed | `make typical` |
 | the tests (installs numpy, scipy and pytest, then runs `make check`) | `bash .ci/run` |
+| outside CI: 10 ms supply ramp, enable 100 us after it | `make ramp` |
+| outside CI: known-answer noise benches | `make known-answers` |
 
 The test command is `make check`: the pytest known-answer tests of the measurement code, then
 `signoff run signoff/visel.toml`. signoff is a tool this project needs and does not contain. Its last line is
