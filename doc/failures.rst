@@ -42,15 +42,16 @@ Pseudo-resistor noise read 30 dB low
   noise 4kT Re(Y). The known-answer bench shows -26.5 dB to -29.8 dB for the channel part.
 - Fix: the noise deck puts the six chain devices on the charge-based model (tnoimod 0), which the same bench
   puts within 1.5 dB of 4kT Re(Y) (benches/pseudores_noise.spice). The pseudo-resistor group now reads
-  2.0 uV at tt.
+  2.0 uV at tt (bench noise, schematic).
 
 Input offset from gmin at ss_cold
 ---------------------------------
 
-- Failed: each input sat 41 mV from its follower node at ss_cold.
+- Failed: each input sat 41 mV from its follower node at ss_cold (block bench pseudores_op, schematic).
 - Cause: gmin (1e-15 S) across each p-well to deep n-well junction pushes 1.4 fA into the inner chain nodes,
   and the chain is 30 Tohm at ss_cold.
-- Fix: gmin at 1e-18, which the specification's "1e-15 or less" allows. The offset is 0.13 mV.
+- Fix: gmin at 1e-18, which the specification's "1e-15 or less" allows. The offset is 0.13 mV at ss_cold
+  (bench op, schematic).
 
 Loop-gain phase off by 360 deg
 ------------------------------
@@ -62,17 +63,19 @@ Loop-gain phase off by 360 deg
 THD at ff_hot from the fast-settle switch
 -----------------------------------------
 
-- Failed: THD of the SAR samples was 0.29% at ff_hot against 0.1% (0.013% at tt).
+- Failed: THD of the SAR samples was 0.29% at ff_hot against 0.1% (0.013% at tt), in bench main on the
+  schematic.
 - Cause: the open fast-settle switch had its p-well on the follower node, so its input-side junction saw the
   whole 0.25 V between follower node and input at the THD row and conducted in forward bias. A run with that
-  junction removed gave 0.038%.
+  junction removed gave 0.038% (bench main at ff_hot, schematic with that junction's areas set to zero).
 - Fix: the switch is split into three inside pseudores, one across each chain device in that device's p-well.
-  THD at ff_hot is now 0.072%.
+  THD at ff_hot is now 0.072% (signoff run, schematic).
 
 Operating point in the second stable state
 ------------------------------------------
 
-- Failed: at ss_cold, 8 of 20 psrr samples read 15 dB to 29 dB and one stability run found no crossover.
+- Failed: at ss_cold, 8 of 20 psrr samples read 15 dB to 29 dB and one stability run found no crossover
+  (signoff run, schematic).
 - Cause: ngspice's direct Newton iteration does not converge at ss_cold, and the gmin stepping that follows
   lands in either stable state, whatever ties or nodesets came before.
 - Fix: with the split switch the runs land in the working state, but nothing guarantees it. Bench noise and
