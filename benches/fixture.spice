@@ -17,11 +17,11 @@ cirefout irefsrc 0 1p
 rirefpin irefsrc iref 1k
 
 * ENABLE AND TRIM PINS
-* The trim register's outputs follow the supply, as the microcontroller's do.
 * enable starts at en_start, falls at t_disable and rises at t_enable
 ven ensrc 0 pwl(0 {en_start} {t_disable} {en_start} {t_disable + en_edge} 0 {t_enable} 0 {t_enable + en_edge} {vdd})
 ren ensrc en 1k
 cen en 0 100f
+* The trim register's outputs follow the supply, as the microcontroller's do.
 etrim4 trim4src 0 vdd 0 {trim4}
 etrim3 trim3src 0 vdd 0 {trim3}
 etrim2 trim2src 0 vdd 0 {trim2}

@@ -1,4 +1,5 @@
-* Operating point from the steered state, the ties opened in steps so that each solution starts the next
+* Operating point with the outputs tied, then the ties opened in steps to 1e20 ohm. This sequence gave the
+* working state in the recorded runs; a step does not reliably start from the one before.
 op
 foreach tie 1e4 1e6 1e8 1e10 1e20
   alter rsteerp $tie

@@ -42,7 +42,7 @@ First review of the plan
      - ngspice's default gmin of 1 pS across every junction is comparable with a pseudo-resistor and moves the
        input DC by 0.12 V to 0.54 V.
      - risks every row
-     - gmin=1e-15 in every configuration, and a DC check that each input sits within 10 mV of its follower
+     - gmin at 1e-15 or less in every configuration (1e-18 now), and a DC check that each input sits within 10 mV of its follower
        node.
      - [spice] options of signoff/visel.toml; row dc_inputs at every corner
    * - 5
