@@ -10,12 +10,14 @@ all: netlist
 
 netlist: $(NETLISTS)
 
-# xschem comments out the top cell's .subckt lines, so they are restored here for the SPICE levels above
+# xschem comments out the top cell's .subckt lines and their continuations, so they are restored here for the
+# SPICE levels above
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $<
 	@test -s $@ || { echo "netlist of $* is missing or empty" >&2; exit 1; }
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	sed -i -e '/^\.subckt /{:more' -e 'n;s/^\*+/+/;t more' -e '}' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*" >&2; exit 1; }
 
 test: netlist

@@ -6,13 +6,10 @@
 vdd vdd 0 {vdd}
 
 * CHANNEL, OPENED AT THE OTA INPUTS AND AT THE BLEED GATES
-xframe vdd 0 sensor inn outp outn vcm vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail iref en
+xframe vdd 0 sensor inn outp outn vcm fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail iref en
 + trim4 trim3 trim2 trim1 trim0 frame
-xota vdd 0 gatep gaten outp outn bleedgate vb_tail vb_pload vb_pcas vb_ncas vb_bleed ota
-xcmfb vdd 0 outp outn vcm vcmfb vb_cmtail cmfb
-cwireoutp outp 0 20f
-cwireoutn outn 0 20f
-cwirecmfb vcmfb 0 10f
+xcore vdd 0 gatep gaten outp outn vcm vcmfb bleedgate fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
++ core
 .include $ROOT/benches/operating_point.spice
 
 * Probes: a series source with its plus side on the OTA side, and a current pushed into that side.

@@ -1,5 +1,7 @@
-.subckt core vdd vss inp inn outp outn vcm vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
-xota vdd vss inp inn outp outn vcmfb vb_tail vb_pload vb_pcas vb_ncas vb_bleed ota
+* vcmfb (the cmfb's output) and steer (the steered bleed gates) are separate pins, joined by the channel top, so
+* that the stability bench can open the common-mode loop between them.
+.subckt core vdd vss inp inn outp outn vcm vcmfb steer fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
+xota vdd vss inp inn outp outn steer fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed ota
 xcmfb vdd vss outp outn vcm vcmfb vb_cmtail cmfb
 
 * WIRE LOADS

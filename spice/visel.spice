@@ -2,13 +2,13 @@
 .include core.spice
 
 .subckt visel vdd vss sensor outp outn iref en trim4 trim3 trim2 trim1 trim0
-xcore vdd vss sensor inn outp outn vcm vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail core
-xframe vdd vss sensor inn outp outn vcm vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail iref en
+xcore vdd vss sensor inn outp outn vcm vcmfb vcmfb fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail core
+xframe vdd vss sensor inn outp outn vcm fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail iref en
 + trim4 trim3 trim2 trim1 trim0 frame
 .ends visel
 
 * The frame holds everything around the core, so a loop-gain bench can open the loop at the OTA inputs.
-.subckt frame vdd vss inp inn outp outn vcm vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail iref en
+.subckt frame vdd vss inp inn outp outn vcm fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail iref en
 + trim4 trim3 trim2 trim1 trim0
 
 * FEEDBACK
@@ -22,7 +22,7 @@ xresn vdd vss outn foln inp settle pseudores
 xtrim vdd vss inn trim4 trim3 trim2 trim1 trim0 trim
 
 * BIAS AND START-UP
-xbias vdd vss iref en vcm_div vcm idelay folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
+xbias vdd vss iref en vcm_div vcm idelay fold_ok folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
 xstart vdd vss en idelay settle vcm_div vcm outp outn startup
 
 * WIRE LOADS

@@ -125,7 +125,7 @@ P = dict(
 
 
 def ota():
-    s = Sheet(['vdd', 'vss', 'inp', 'inn', 'outp', 'outn', 'vcmfb',
+    s = Sheet(['vdd', 'vss', 'inp', 'inn', 'outp', 'outn', 'vcmfb', 'fold_ok',
                'vb_tail', 'vb_pload', 'vb_pcas', 'vb_ncas', 'vb_bleed'])
     W, L, nf = P['tail']
     s.pfet('MTAIL', W, L, nf, 'tail', 'vb_tail', 'vdd', 'vdd', 'L=2 for PSRR, 0.14 V vdsat')
@@ -160,6 +160,10 @@ def ota():
         s.nfet('MSTEER' + side.upper(), W, L, nf, fold, 'vcmfb', 'ssteer' + side, 'vss', 'steered bleed, 10 uA')
         s.res('RSTEER' + side.upper(), R40['W'], R40['L'], 'ssteer' + side, 'vss', 'vss', '0.4 V degeneration')
         s.newrow()
+
+    # overload detector: fold_ok is held low while both fold nodes carry current
+    s.nfet('MDETP', 0.42, 1, 1, 'fold_ok', 'foldp', 'detmid', 'vss', 'off when foldp starves, tiny gate load')
+    s.nfet('MDETN', 0.42, 1, 1, 'detmid', 'foldn', 'vss', 'vss', 'off when foldn starves, tiny gate load')
     s.write(CELLS + '/ota.sch')
 
 
@@ -192,7 +196,7 @@ def cmfb():
 
 
 def biasgen():
-    s = Sheet(['vdd', 'vss', 'iref', 'en', 'vcm_div', 'vcm', 'idelay', 'isink_folp', 'isink_foln',
+    s = Sheet(['vdd', 'vss', 'iref', 'en', 'vcm_div', 'vcm', 'idelay', 'fold_ok', 'isink_folp', 'isink_foln',
                'vb_tail', 'vb_pload', 'vb_pcas', 'vb_ncas', 'vb_bleed', 'vb_cmtail'])
     s.pfet('MENP', 1, 0.15, 1, 'en_b', 'en', 'vdd', 'vdd', 'enable inverter')
     s.nfet('MENN', 0.5, 0.15, 1, 'en_b', 'en', 'vss', 'vss', 'enable inverter')
@@ -208,6 +212,7 @@ def biasgen():
     s.pfet('MPNCAS', 5, 2, 1, 'vb_ncas', 'vb_tail', 'vdd', 'vdd', '2 uA, tail finger')
     s.pfet('MPBLEED', 5, 2, 1, 'vb_bleed', 'vb_tail', 'vdd', 'vdd', '2 uA, tail finger')
     s.pfet('MPDELAY', 5, 17, 1, 'idelay', 'vb_tail', 'vdd', 'vdd', '0.2 uA delay charge, long')
+    s.pfet('MPFOLDOK', 5, 17, 1, 'fold_ok', 'vb_tail', 'vdd', 'vdd', '0.2 uA pull-up of the overload detector')
     s.newrow()
 
     # load and cascode lines
