@@ -81,3 +81,12 @@ Operating point in the second stable state
 - Fix: with the split switch the runs land in the working state, but nothing guarantees it. Bench noise and
   bench psrr now stop with an error when their own transfer shows a dead channel, and bench op does when the
   outputs sit away from 0.55 vdd, so a run in the wrong state fails instead of passing.
+
+Last port of a long .subckt line dropped
+----------------------------------------
+
+- Failed: after biasgen gained the pin fold_ok, ngspice stopped with "Too many parameters for subcircuit type
+  biasgen" in every bench.
+- Cause: xschem comments out the top cell's .subckt line, and a line that long is continued on a second
+  commented line (``*+ vb_cmtail``). The netlist rule of the Makefile restored only the first line.
+- Fix: the rule also restores the continuation lines that follow .subckt.

@@ -1,0 +1,76 @@
+"""Recovery of the channel after an event, from the SAR samples of one-period windows before and after it."""
+
+import argparse
+
+import numpy as np
+
+from . import measure, post, raw, sampled
+
+WINDOW = 1e-3               # one period of the tone, 200 samples
+SUPPLY_STEADY = 2e-3        # largest supply change inside a window
+STIMULUS_MATCH = 0.01       # the tone must have its level of before the event
+
+
+def window(time, vectors, instants, start):
+    """Differential and common-mode samples, stimulus and supply of the window from start."""
+    chosen = instants[(instants >= start) & (instants < start + WINDOW)]
+    expected = int(round(WINDOW * sampled.SAMPLE_RATE))
+    if chosen.size != expected:
+        raise measure.MeasureError(f"the window at {start * 1e3:g} ms holds {chosen.size} SAR samples, not {expected}")
+    positive = measure.sample(time, vectors["v(csarp)"], chosen)
+    negative = measure.sample(time, vectors["v(csarn)"], chosen)
+    supply = measure.sample(time, vectors["v(vdd)"], chosen)
+    if supply.max() - supply.min() > SUPPLY_STEADY:
+        raise measure.MeasureError(f"the supply moves by {(supply.max() - supply.min()) * 1e3:.1f} mV inside the "
+                                   f"window at {start * 1e3:g} ms, so the window overlaps the event")
+    return {"differential": positive - negative, "common": (positive + negative) / 2,
+            "stimulus": measure.sample(time, vectors["v(stim)"], chosen), "vdd": float(supply.mean())}
+
+
+def tone_level(samples):
+    return abs(np.fft.rfft(samples - samples.mean())[1])
+
+
+def figures_of(before, afters):
+    """Worst recovery figures over the windows after the event, against the window before it."""
+    if not afters:
+        raise measure.MeasureError("no window after the event")
+    rate, tone = sampled.SAMPLE_RATE, sampled.TONE
+    gain_before, thd_before, _ = measure.gain_and_thd(before["differential"], before["stimulus"], rate, tone)
+    level = tone_level(before["stimulus"])
+    worst = {"cm_error_mv": 0.0, "offset_mv": 0.0, "gain_change_db": 0.0, "thd_pct": 0.0}
+    for after in afters:
+        if abs(tone_level(after["stimulus"]) / level - 1) > STIMULUS_MATCH:
+            raise measure.MeasureError("the stimulus after the event is not the tone of before it, so a window "
+                                       "overlaps the event")
+        gain, thd, _ = measure.gain_and_thd(after["differential"], after["stimulus"], rate, tone)
+        figures = {"cm_error_mv": 1e3 * float(np.max(np.abs(after["common"] - 0.55 * after["vdd"]))),
+                   "offset_mv": 1e3 * abs(float(after["differential"].mean())),
+                   "gain_change_db": abs(gain - gain_before), "thd_pct": thd}
+        worst = {name: max(value, figures[name]) for name, value in worst.items()}
+    return {"gain_before_db": gain_before, "thd_before_pct": thd_before, **worst}
+
+
+def figures(raw_name, before_start, after_starts, folder=None, vdd=None):
+    folder = folder or post.run_folder()
+    vdd = vdd or post.supply()
+    plot = raw.last_plot(folder / raw_name, "Transient")
+    time = post.vector(plot, "time")
+    vectors = {name: post.vector(plot, name) for name in ("v(csarp)", "v(csarn)", "v(stim)", "v(vdd)")}
+    instants = measure.sar_instants(time, post.vector(plot, "v(track)"), vdd / 2, sampled.HOLD_DELAY)
+    before = window(time, vectors, instants, before_start)
+    afters = [window(time, vectors, instants, start) for start in after_starts]
+    return figures_of(before, afters)
+
+
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m visel.recovery")
+    parser.add_argument("raw_name")
+    parser.add_argument("before", type=float, help="start of the window before the event, s")
+    parser.add_argument("after", type=float, nargs="+", help="start of each window after an event, s")
+    return parser.parse_args(argv)
+
+
+if __name__ == "__main__":
+    options = arguments()
+    post.main(lambda: figures(options.raw_name, options.before, options.after))
