@@ -11,7 +11,6 @@ set frame = xdut.xframe
 .include $ROOT/benches/kit_fixes.spice
 .include $ROOT/benches/steer.spice
 .include $ROOT/benches/pseudores_noise.spice
-.include $ROOT/benches/currents.spice
 noise v(outp, outn) vstim dec 40 20 20k 1
 let vout_uv = onoise_total * 1e6
 print vout_uv

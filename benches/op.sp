@@ -40,6 +40,5 @@ foreach margin hr_pair_mv hr_mirror_mv hr_ncas_mv hr_load_mv hr_pcas_mv hr_cmfb_
   end
 end
 print headroom_min_mv
-.include $ROOT/benches/currents.spice
 .endc
 .end

@@ -1,5 +1,4 @@
 * Visel-front channel: core and frame, with Cf and the estimated wire loads
-.include core.spice
 
 .subckt visel vdd vss sensor outp outn iref en trim4 trim3 trim2 trim1 trim0
 xcore vdd vss sensor inn outp outn vcm vcmfb vcmfb fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail core

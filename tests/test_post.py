@@ -141,3 +141,10 @@ def test_noise_groups_that_miss_a_source_fail(tmp_path):
                                                      "inoise_other\t"))
     with pytest.raises(measure.MeasureError, match="add to"):
         noise_report.figures(tmp_path)
+
+
+def test_noise_groups_of_the_extracted_core():
+    assert noise_report.group_of("onoise.m.xdut.xcore.x12.msky130_fd_pr__nfet_01v8") == "core"
+    assert noise_report.group_of("onoise_r.xdut.xcore.x3.rbody") == "core"
+    assert noise_report.group_of("onoise.m.xdut.xcore.xota.xmpairp.msky130_fd_pr__pfet_01v8") == "ota_pair"
+    assert noise_report.group_of("onoise.m.xdut.xcore.xcmfb.xmcma.msky130_fd_pr__nfet_01v8") == "cmfb"

@@ -5,9 +5,10 @@ import re
 
 from . import measure, post, raw
 
-# Leaf cell instances in the channel's SPICE levels
-CELLS = {"xota": "ota", "xcmfb": "cmfb", "xresp": "pseudores", "xresn": "pseudores", "xbias": "biasgen",
-         "xstart": "startup", "xtrim": "trim"}
+# Cell instances in the channel's SPICE levels. The extracted core is flat and its devices are renumbered, so
+# they group as core; the schematic core holds xota and xcmfb.
+CELLS = {"xcore": "core", "xota": "ota", "xcmfb": "cmfb", "xresp": "pseudores", "xresn": "pseudores",
+         "xbias": "biasgen", "xstart": "startup", "xtrim": "trim"}
 
 
 def device_totals(plot):
@@ -26,11 +27,13 @@ def device_totals(plot):
 
 def group_of(name):
     """'ota_fold' for the devices xmfoldp and xmfoldn of the ota (both sides together), 'pseudores' for any device
-    in a pseudores, 'other' outside the cells."""
+    in a pseudores, 'core' for any device of the extracted core, 'other' outside the cells."""
     path = re.sub(r"^onoise[._][a-z]\.", "", name.lower()).split(".")
     for index, part in enumerate(path):
         if part in CELLS:
             cell = CELLS[part]
+            if cell == "core" and index + 1 < len(path) and path[index + 1] in CELLS:
+                continue
             if cell == "ota" and index + 1 < len(path):
                 stem = re.sub(r"[pn]?\d*$", "", re.sub(r"^x?m?", "", path[index + 1])) or "device"
                 return f"ota_{stem}"
