@@ -42,10 +42,12 @@ must last at least 10 us. enable tied to vdd is not supported.
 Blocks
 ------
 
-Each block is one xschem leaf cell. Above them, spice/core.spice holds the ota with its cmfb, and
+Each block is one xschem leaf cell. spice/core.spice joins the ota and its cmfb into the core, which is drawn
+in Magic and is a leaf of its own for sign-off (its schematic, build/cells/core.spice, holds both cells).
 spice/visel.spice holds the channel top: the core and a frame with everything around it (Cf, the two
-pseudores, trim, biasgen, startup and the estimated wire loads). The frame exists so that a loop-gain bench can
-open the differential loop at the OTA inputs without a probe inside the IP.
+pseudores, trim, biasgen, startup and the estimated wire loads between them). The frame exists so that a
+loop-gain bench can open the differential loop at the OTA inputs without a probe inside the IP. Every channel
+bench simulates the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -140,6 +142,107 @@ operating point with the outputs tied to 0.55 vdd, open the ties, and stop with 
 itself shows a dead channel (benches/operating_point.spice, the in-band check of bench noise, the signal check
 of bench psrr).
 
+Layout of the core
+------------------
+
+The core is drawn by layout/core.tcl, a Magic script that places the PDK's own device generators (nfet_01v8,
+pfet_01v8, res_high_po, cap_mim_m3_1) and draws every wire and via by hand. ``make layout`` writes
+build/layout/core.gds, and ``make picture`` renders doc/core_layout.png from it with layout/picture.py.
+
+.. image:: core_layout.png
+
+The layout is mirror-symmetric about a vertical axis, with the P side (outp, foldp) on the left:
+
+- The input pair sits on the axis as two rows of five 10-finger units per device, crossed (A B A B A over
+  B A B A B), with a shorted dummy at each end of each row. It has its own n-well, tied to the tail by an
+  n-tap ring, inside a p-tap ring. inp and inn run on metal2 in the channel between the rows and touch only
+  gates, with no junction and no output wire near them.
+- The tail is above the pair. Below it the bleed sinks form two crossed rows of five 3-finger units, the
+  steered sinks a row P N N P, with the overload detector beside them.
+- Each side's fold diode and mirror are interdigitated F M M F next to the pair, so the fold node runs about
+  40 um from the pair drains. The nfet cascode is outside them, and the load and pfet cascode are above, the
+  cascode in a well of its own tied to loadp or loadn.
+- The cmfb nfet pair and its pfet loads are each drawn A B B A, below the sinks.
+- One array of ten 1/122.7 strips holds the bleed, steer and cmfb diode degeneration, interleaved between the
+  sides. The fold, mirror and load strips sit beside each side's devices.
+- The sense strings are 22 strips of 0.35/401 across the bottom, P and N on alternate rows, chained at the
+  ends. The compensation capacitors (2 x 50x50 a side) are at the outer edges, with the 22x22 sense bypass
+  capacitors beside the strings.
+
+Figures of ``signoff run signoff/core.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Area (core.area_um2)
+     - 52415 um2 (410 um by 128 um)
+   * - Wiring capacitance, all nets (core.wiring_fF)
+     - 2450 fF
+   * - DRC, Magic's full rules and the PDK's KLayout deck
+     - no violation
+   * - LVS
+     - 70 devices and 16 ports match
+   * - inp, inn
+     - 95.55 fF, 95.54 fF (53 fF of it to the tail, 31 fF to the own fold node), 6.9 fF between them, none
+       to the outputs
+   * - outp, outn
+     - 537 fF, 535 fF
+   * - foldp, foldn
+     - 143 fF, 141 fF
+   * - cms
+     - 137 fF
+
+Note that Magic counts metal4 over the metal3 bottom plate of each MIM as wiring, about 0.24 pF for a 50x50
+capacitor, so most of the output capacitance is that overlap on the compensation capacitors. It is load on
+the dominant node, where it lowers f_high slightly and costs no phase margin.
+
+The extracted core against its schematic (signoff sim signoff/visel.toml, one bench and corner at a time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Extracted core
+     - Schematic core
+   * - ac, tt
+     - gain_1k_db -0.0301, f_high 2.42 MHz
+     - gain_1k_db -0.0291, f_high 2.67 MHz
+   * - ac, ss_cold
+     - gain_1k_db -0.7227, f_high 2.42 MHz
+     -
+   * - ac, ff_hot
+     - gain_1k_db 0.6853, f_high 2.46 MHz
+     -
+   * - noise, tt
+     - vout_uv 9.08
+     - vout_uv 8.91
+   * - noise, ss_cold
+     - vout_uv 9.05
+     -
+   * - noise, ff_hot
+     - vout_uv 14.32
+     -
+   * - stability, tt
+     - pm_dm_deg 77.6, pm_cm_deg 63.2
+     -
+   * - stability, ss_cold
+     - pm_dm_deg 77.9, pm_cm_deg 65.0
+     -
+   * - stability, ff_hot
+     - pm_dm_deg 77.9, pm_cm_deg 62.1
+     -
+   * - psrr, tt, 20 samples
+     - psrr_217_db 80.2 worst
+     -
+   * - main, tt
+     - gain_db -0.0070, thd_pct 0.0052
+     -
+
+The extraction moves the tt gain by -0.001 dB, well inside the -0.20 dB to +0.15 dB left to it by the Cf and
+C0 corners, so Cf is unchanged.
+
 Benches
 -------
 
@@ -160,7 +263,11 @@ with real edges, and every bench runs at the nominal trim code.
    * - noise
      - .noise of outp-outn, 20 Hz to 20 kHz, SAR switch closed (an estimate, since ngspice has no periodic
        noise analysis)
-     - vout_uv, the output noise of each device group, and the branch currents that show k
+     - vout_uv and the output noise of each device group (the extracted core is one group, core)
+   * - currents
+     - operating point, on the schematic only (signoff sim with --schematic), since the extracted core's devices
+       are renumbered
+     - the branch currents of one OTA side and k
    * - main
      - transient of 7 ms from power-down, tone from 0.5 ms, 1000 SAR samples from 2 ms to 7 ms
      - gain_db, thd_pct

@@ -81,3 +81,23 @@ Operating point in the second stable state
 - Fix: with the split switch the runs land in the working state, but nothing guarantees it. Bench noise and
   bench psrr now stop with an error when their own transfer shows a dead channel, and bench op does when the
   outputs sit away from 0.55 vdd, so a run in the wrong state fails instead of passing.
+
+inp and inn shorted in the first layout
+---------------------------------------
+
+- Failed: the first extraction of the core reported the ports inp and inn shorted.
+- Cause: the gate stubs of both pair rows were drawn at each unit's centre, and the crossed rows put an A
+  unit above a B unit, so a stub of one row ran into the stub of the other.
+- Fix: the stubs of the upper row sit 2.5 um left of the unit centre and those of the lower row 2.5 um right
+  (layout/core.tcl). Each input keeps three short and two long stubs, and the extraction gives 95.55 fF on
+  inp against 95.54 fF on inn.
+
+Bleed gates and a bleed source left open
+----------------------------------------
+
+- Failed: LVS counted 19 nfets against 16, with three bleed gates on a net of their own and one source
+  unconnected.
+- Cause: the metal1 links between the two bleed rows' gate straps were drawn 0.8 um beyond the straps' ends,
+  and the foldn-side source line of the lower row stopped short of its outermost column.
+- Fix: the links run inside the straps and the source line reaches the last column. LVS then matched 70
+  devices and 16 ports (signoff run signoff/core.toml).

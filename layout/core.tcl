@@ -3,7 +3,7 @@ snap internal
 load core
 
 # PAINT AND VIAS
-# Coordinates are in um; the kit's Magic grid is 5 nm.
+# Coordinates are in um, rounded to the kit's 5 nm grid.
 proc i {value} { return [expr {int(round($value * 200.0))}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -21,7 +21,7 @@ proc vw {layer x y1 y2 {width 0.26}} {
   rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# Metal1 must pass a via1 by 30 nm on two opposite sides: along a column (v) or along a strap (h).
+# Metal1 must pass a via1 by 30 nm on two opposite sides, along a column (v) or along a strap (h).
 proc via1 {x y {along v}} {
   if {$along eq "v"} { set dx 0.13; set dy 0.16 } else { set dx 0.16; set dy 0.13 }
   rect m1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
@@ -120,7 +120,7 @@ proc column {name k} { return [lindex $::cols($name) $k] }
 proc first {name} { return [lindex $::cols($name) 0] }
 proc last {name} { return [lindex $::cols($name) end] }
 
-# Metal1 strap over the top (0) or bottom (1) gate pads; returns its centre line
+# Metal1 strap over the top (0) or bottom (1) gate pads, returning its centre line
 proc gate {name side} {
   set y [lindex $::gate($name) $side]
   rect m1 [expr {[first $name] + 0.165}] [expr {$y - 0.115}] [expr {[last $name] - 0.165}] [expr {$y + 0.115}]
@@ -329,7 +329,7 @@ hw m2 [expr {$steery - 0.5}] -10.6 [expr {1.5 * 5.2 - 2.145}]
 hw m2 [expr {$steery - 1.5}] [expr {-1.5 * 5.2 - 2.145}] 10.6
 
 # OVERLOAD DETECTOR
-# detp: fold_ok to detmid, gate foldp; detn: detmid to vss, gate foldn
+# detp from fold_ok to detmid (gate foldp), detn from detmid to vss (gate foldn)
 mos detp nfet_01v8 0.42 1 1 -16.0 $steery
 mos detn nfet_01v8 0.42 1 1 16.0 $steery
 foreach name {detp detn} {
@@ -351,8 +351,8 @@ vw m2 16.645 $steery [expr {$steery - 3.8}]
 via1 16.645 [expr {$steery - 3.8}] h
 
 # COMMON-MODE FEEDBACK
-# nfet pair A B B A (cma: sense side, gate cms; cmb: reference side, gate vcm), tail below, diode to the right,
-# pfet loads A B B A and the output mirror in a vdd well to the left.
+# The nfet pair is drawn A B B A (A senses cms, B takes vcm) with its tail below and the diode to the right. The
+# pfet loads, also A B B A, and the output mirror share a vdd well to the left.
 set cmy 50.5
 set cmtaily 43.0
 mos cmtail nfet_01v8 2 4 10 0 $cmtaily
@@ -421,8 +421,8 @@ foreach x {-57.8 -29.9} {
 }
 
 # RESISTORS
-# One array of ten 1/122.7 strips under the sinks, rows from the top:
-# rcmd1, bleed P, bleed N, bleed N, steer P, bleed P, steer N, bleed P, bleed N, rcmd2.
+# One array of ten 1/122.7 strips under the sinks. Its rows from the top are rcmd1, bleed P, bleed N, bleed N,
+# steer P, bleed P, steer N, bleed P, bleed N and rcmd2.
 set resy 31.16
 set respitch 1.48
 put [device res_high_po_0p35 w 1 l 122.7 nx 10 guard 0] 0 $resy 90
@@ -432,7 +432,7 @@ tap p 64.33 [expr {$resrow(9) - 0.7}] 64.5 39.99
 hw m1 39.9 -64.5 64.5 0.23
 foreach x {-23.8 23.8} { vw m1 $x 39.9 [expr {$cmtailgate - 0.9}] 0.23 }
 
-# fold and mirror degeneration (two strips a side), load degeneration (one strip a side)
+# fold, mirror and load degeneration
 foreach {side sign} {p -1 n 1} {
   put [device res_high_po_0p35 w 1 l 75.7 nx 2 guard 0] [expr {$sign * 110.0}] 82.0 90
   put [device res_high_po_0p35 w 1 l 60.4 guard 0] [expr {$sign * 110.0}] 104.0 90
@@ -452,10 +452,10 @@ foreach {side sign orient} {p -1 h n 1 0} {
 }
 
 # ROUTES
-# Metal3 runs vertically and metal2 horizontally; metal4 carries the outputs to the capacitors, cms along the
+# Metal3 runs vertically and metal2 horizontally. Metal4 carries the outputs to the capacitors, cms along the
 # sense strings and vdd along the top.
 
-# fold nodes: pair, fold diode and mirror gates, bleed, steer and detector
+# fold nodes
 foreach {sign lines} [list -1 [list $foldy(1,A) $foldy(2,A) [expr {$pairy + 1.5}] $bfold(1,P) $bfold(2,P) [expr {$steery + 1.5}]] \
                             1 [list $foldy(1,B) $foldy(2,B) [expr {$pairy + 1.5}] $bfold(1,N) $bfold(2,N) [expr {$steery + 0.5}]]] {
   set x [expr {$sign * 41.5}]
@@ -463,7 +463,7 @@ foreach {sign lines} [list -1 [list $foldy(1,A) $foldy(2,A) [expr {$pairy + 1.5}
   vw m3 $x [expr {$steery + 0.5}] $foldy(1,A) 0.4
 }
 
-# sources of the fold diodes and mirrors down to their strips
+# fold and mirror sources
 foreach sign {-1 1} {
   foreach {x from to} {74.0 91.5 82.74 75.5 90.5 81.26} {
     via2 [expr {$sign * $x}] $from
@@ -474,7 +474,7 @@ foreach sign {-1 1} {
   }
 }
 
-# load sources down to their strips
+# load sources
 foreach sign {-1 1} {
   via2 [expr {$sign * 72.0}] [expr {$loady - 2.0}]
   vw m3 [expr {$sign * 72.0}] [expr {$loady - 2.0}] 104.0 0.4
@@ -483,7 +483,7 @@ foreach sign {-1 1} {
   via1 [expr {$sign * 78.7}] 104.0 h
 }
 
-# outputs: cascode drains, trunk, capacitors and the sense strings
+# outputs
 foreach sign {-1 1} {
   set x [expr {$sign * 85.0}]
   via2 $x [expr {$pairy + 4.0}]
@@ -503,7 +503,8 @@ foreach {x row} {-202.0 0 202.0 21} {
   hw m2 $senserow($row) $x [expr {$x < 0 ? -203.5 : 203.5}]
 }
 
-# sense strings: series jumpers at both ends, P on the outer column, N on the inner one
+# sense string jumpers
+# The P chain is jumped on the outer column at each end and the N chain on the inner one.
 foreach {x pairs} {-202.0 {2 4 6 8 10 12 14 16 18 20} 202.0 {0 2 4 6 8 10 12 14 16 18}
                    -201.0 {3 5 7 9 11 13 15 17 19 21} 201.0 {1 3 5 7 9 11 13 15 17 19}} {
   foreach {a b} $pairs {
@@ -513,7 +514,7 @@ foreach {x pairs} {-202.0 {2 4 6 8 10 12 14 16 18 20} 202.0 {0 2 4 6 8 10 12 14 
   }
 }
 
-# cms: string ends, bypass capacitors, the cmfb input pair
+# cms
 set cmsline 21.0
 foreach {x row} {-201.0 1 202.0 20} {
   via1 $x $senserow($row) h
@@ -529,7 +530,7 @@ via2 0 $cmsy
 vw m3 0 $cmsy $cmsline 0.4
 via3 0 $cmsline
 
-# bleed, steer and cmfb diode strips
+# sink and cmfb diode strips
 foreach {sign rows} {-1 {1 5 7} 1 {2 3 8}} {
   set x [expr {$sign * 63.2}]
   foreach r $rows { via1 $x $resrow($r) h }
@@ -559,7 +560,7 @@ via2 22.5 [expr {$cmy - 2.0}]
 hw m2 [expr {$cmy - 2.0}] [first cmd] 22.5
 
 # VSS
-# Substrate rings tied in metal1; strips that end on vss are bridged to a tap beside them.
+# The substrate rings are tied in metal1, and strips that end on vss are bridged to a tap beside them.
 foreach sign {-1 1} {
   foreach r [expr {$sign < 0 ? {2 3 6 8} : {1 4 5 7 9}}] {
     rect m1 [expr {$sign * 63.3}] [expr {$resrow($r) - 0.3}] [expr {$sign * 64.5}] [expr {$resrow($r) + 0.3}]

@@ -30,8 +30,14 @@ areas and estimated wire loads, no layout yet), at tt (1.8 V, 27 C), ss_cold (1.
 ff_hot (1.98 V, 70 C, res and cap low), with 20 mismatch samples a corner for psrr and 5 at tt for startup_mm.
 Its verdict was SIGNOFF OPEN: every transistor row is met, and the rows of the Python model stand in
 signoff/pending because the model is not built yet. The noise row is an estimate from .noise, with the
-pseudo-resistors on the kit's charge-based noise model (doc/noise_checks.rst explains why). Rows gain and noise
-will judge the extracted core once it is drawn.
+pseudo-resistors on the kit's charge-based noise model (doc/noise_checks.rst explains why).
+
+The core (ota with its cmfb) has since been drawn in Magic, and every channel bench now simulates its
+extraction. `signoff run signoff/core.toml` passes: no DRC violation, LVS match, 52415 um2, 2450 fF of
+wiring, and row core_noise at 14.32 uV worst (ff_hot). On the extracted core the gain is -0.030 dB at tt,
+-0.723 dB at ss_cold and 0.685 dB at ff_hot (bench ac), the noise 9.08 uV, 9.05 uV and 14.32 uV (bench
+noise), the phase margins at least 77.6 deg and 62.1 deg (bench stability), and bench main gives 0.0052% THD at tt. doc/architecture.rst lists
+these runs and the layout.
 
 | Row | Limit | Worst | Where | Least to greatest | Status |
 |---|---|---|---|---|---|
@@ -72,7 +78,7 @@ Ports, blocks and the start-up sequence are described in doc/architecture.rst. T
 
 ## Running it
 
-On a fresh machine with the kit under $PDK_ROOT, xschem, ngspice and signoff:
+On a fresh machine with the kit under $PDK_ROOT, xschem, Magic, ngspice and signoff:
 
 | What | Command |
 |---|---|
@@ -80,9 +86,12 @@ On a fresh machine with the kit under $PDK_ROOT, xschem, ngspice and signoff:
 | the tests (installs numpy, scipy and pytest, then runs `make check`) | `bash .ci/run` |
 | outside CI: 10 ms supply ramp, enable 100 us after it | `make ramp` |
 | outside CI: known-answer noise benches | `make known-answers` |
+| the core's layout (build/layout/core.gds) | `make layout` |
+| outside CI: the picture doc/core_layout.png | `make picture` |
+| outside CI: branch currents and k on the schematic core | `signoff sim signoff/visel.toml currents --corner tt --schematic` |
 
 The test command is `make check`: the pytest known-answer tests of the measurement code, then
-`signoff run signoff/visel.toml`. signoff is a tool this project needs and does not contain. Its last line is
+`signoff run` on signoff/core.toml and signoff/visel.toml. signoff is a tool this project needs and does not contain. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, which CI prints. On 8 cores a whole `bash .ci/run` from a clean clone took 162 s (CI aims
 at 30 minutes), of which `signoff run` took about 145 s.
@@ -93,6 +102,7 @@ at 30 minutes), of which `signoff run` took about 145 s.
 |---|---|
 | cells/ | xschem leaf cells: ota, cmfb, pseudores, startup, biasgen, trim |
 | spice/ | hand-written SPICE above the leaves: core (ota with cmfb) and the channel top visel with Cf and wire loads |
+| layout/ | the Magic script that draws the core, and the script that renders its picture |
 | benches/ | ngspice testbenches judged by signoff, and block testbenches in benches/blocks |
 | visel/ | measurement code (raw reader, SAR samples, THD, settling, noise groups) |
 | tests/ | known-answer tests of the measurement code; inputs written here are in tests/cases |
