@@ -325,3 +325,78 @@ now put about 0.004% of THD into the input, against 0.2% for the single switch (
      - minor
      - Later: a loop-gain run with the switches closed.
      - not covered yet
+
+Fifth review: recovery from in-range events
+-------------------------------------------
+
+Supply steps, overload, a pressure step and large signals left the channel dead or offset for seconds (bench
+supply_step, overload and pressure at tt before the change, schematic: 728 mV of common-mode error and 6.3 dB of
+gain loss after the supply step, 284 mV of offset after the overload burst, 992 mV after the pressure step). The
+plan gained a recovery supervisor in startup: an overload detector in the ota (two series nfets on the fold
+nodes, pin fold_ok) that restarts the start-up sequence with the bias up, and a window comparator between vcm
+and the divider tap vcm_div. It also gained a path from iref to vss in power-down, and the core's cmfb output and
+steered bleed gates as separate pins. The review of that plan worked these cases. Figures marked "model check"
+came from single-device runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A restart empties Cf while the tone plays, so the output keeps -G S(t_L), the stimulus at the moment
+       the fast-settle switches open, anywhere within 354 mV at full scale. Only a release within 1.6 deg of a
+       zero crossing meets 10 mV, and the offset decays with the pseudo-resistor (3.25 s at tt). A staged
+       release needs a last stage under 28 Hz and 13 ms to 20 ms to reach 10 mV.
+     - blocks the offset rows
+     - Reset only what needs it: a vcm trip closes the vcm bypass alone and never resets Cf; only the
+       overload detector restarts the sequence. The benches place the release near a tone peak, and a sweep
+       over the release phase runs outside CI.
+     - rows of benches overload, pressure and clip; the phase sweep
+   * - V2
+     - The bypass's drain junction leaks 72 fA at ff_hot into a filter of about 0.65 Tohm a device, so a quiet
+       vcm drifts out of the window in 1.5 s to 4.3 s and the operating point sits 60 mV to 298 mV from
+       vcm_div (model check).
+     - risks psrr, stability at ff_hot, false restarts
+     - Bypass in its own p-well on vcm_div, filter n-wells on vcm_div, so no reverse-biased junction sits on
+       vcm. A DC row holds vcm within 5 mV of vcm_div.
+     - own row of bench op at every corner
+   * - V3
+     - The vcm bypass (0.42/1, body at vss) is 0.26 Mohm to 1.8 Mohm, so 20 us of closure leaves 59 mV to
+       160 mV of a 198 mV step.
+     - minor
+     - The bypass is driven by settle or the window trip, so it stays closed until vcm is inside the window,
+       and is a body-tied device of about 2/0.5.
+     - rows of bench supply_step
+   * - V4
+     - With body effect a width ratio of 2.4 gives a window of 37 mV to 42 mV, not 30 mV, which leaves
+       8 mV to 13 mV of the 50 mV common-mode limit for the cmfb and comparator offsets.
+     - risks a row
+     - Width ratio of about 1.7, a window of 22 mV to 25 mV.
+     - rows of bench supply_step
+   * - V5
+     - A signal up to clipping had no bench, and a fixed event phase passes or fails by luck.
+     - risks coverage
+     - A clip bench ramps the tone from 250 mV to 1 V rms and back, at every corner. Enable toggling stays
+       with bench startup, whose channel starts in the second stable state and must leave it through a
+       10 us power-down.
+     - rows of bench clip; rows startup, startup_mm
+   * - V6
+     - Opening the differential loop at the core inputs takes the pair's 2.06 pF off the input net.
+     - minor
+     - None needed: bench stability uses Tian's method, whose series source and shunt current keep both sides
+       connected, so no load is lost.
+     - rows pm_main, pm_cmfb
+   * - V7
+     - Nine runs of 5.5 ms add about 21 CPU-min, about 46 CPU-min in all.
+     - minor
+     - The CI time is measured and stated in the README. Phase sweeps stay outside CI.
+     - CI time in the README
+
+The review found the overload detector's margins sound (the stack opens with a fold node 0.31 V to 0.32 V under
+its normal level and carries 12 times its pull-up at the normal level), and a SAR kick starves a fold node for
+under 0.2 us, which the 2 us filter rejects.
