@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlist test signoff check typical ramp known-answers pending clean
+.PHONY: all netlist test signoff check typical ramp crossings known-answers pending clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -32,13 +32,32 @@ typical: netlist
 	@for bench in ac noise main psrr stability startup supply; do \
 	  signoff sim signoff/visel.toml $$bench --corner tt || exit 1; done
 
+# OUTSIDE CI
+# Each run has its own folder under build/outside, and two run at a time. The logs are kept for doc/crossings.rst
+# and doc/design_review.rst.
+OUTSIDE   := build/outside
+RAMPS     := tt ss_cold ff_hot
+CROSSINGS := ss_cold_1v62 ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high
+SHORTEST  := op ac noise psrr stability startup main
+
 ramp: netlist
-	signoff sim signoff/visel.toml ramp --corner tt
+	@mkdir -p $(OUTSIDE)
+	printf '%s\n' $(RAMPS) | xargs -P 2 -I{} sh -c \
+	  'signoff sim signoff/visel.toml ramp --corner {} --out $(OUTSIDE)/ramp-{} > $(OUTSIDE)/ramp-{}.log 2>&1; \
+	   status=$$?; echo "ramp {}: exit $$status"; head -n 1 $(OUTSIDE)/ramp-{}.log; exit $$status'
+
+# Each block's shortest bench once at each crossing: nominal devices, no mismatch samples
+crossings: netlist
+	@mkdir -p $(OUTSIDE)
+	for corner in $(CROSSINGS); do for bench in $(SHORTEST); do echo $$bench $$corner; done; done | \
+	xargs -P 2 -L 1 sh -c \
+	  'signoff sim signoff/crossings.toml $$0 --corner $$1 --samples 0 --out $(OUTSIDE)/$$0-$$1 > $(OUTSIDE)/$$0-$$1.log 2>&1; \
+	   status=$$?; echo "$$0 $$1: exit $$status"; head -n 1 $(OUTSIDE)/$$0-$$1.log; exit $$status'
 
 # Known-answer noise benches, recorded in doc/noise_checks.rst
 known-answers: netlist
-	tools/blocksim benches/blocks/ka_pair_noise.sp tt
-	tools/blocksim benches/blocks/ka_pseudores_noise.sp tt
+	signoff sim signoff/visel.toml ka_pair_noise --corner tt --out $(OUTSIDE)/ka_pair_noise
+	signoff sim signoff/visel.toml ka_pseudores_noise --corner tt --out $(OUTSIDE)/ka_pseudores_noise
 
 pending:
 	@cat signoff/pending

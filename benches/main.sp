@@ -7,11 +7,18 @@
 .param stim_peak=0.35355 stim_hz=1k stim_delay=0.5m t_enable=10u
 vdd vdd 0 {vdd}
 xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
+.include $ROOT/benches/stacks.spice
 .control
 set frame = xdut.xframe
 .include $ROOT/benches/kit_fixes.spice
 save v(csarp) v(csarn) v(track) v(stim)
-tran 20n 7m 0 50n
-write main.raw v(csarp) v(csarn) v(track) v(stim)
+.include $ROOT/benches/headroom_save.spice
+
+
+* Only the record that the SAR samples is kept (2 ms to 7 ms, 1000 samples).
+tran 20n 7m 2m 50n
+.include $ROOT/benches/headroom.spice
+write main.raw v(csarp) v(csarn) v(track) v(stim) margin_tail margin_pairp margin_pairn margin_mirp margin_mirn
++ margin_ncasp margin_ncasn margin_loadp margin_loadn margin_pcasp margin_pcasn margin_cmtail margin_sinkp margin_sinkn
 .endc
 .end

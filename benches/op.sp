@@ -6,6 +6,7 @@
 .param en_start={vdd}
 vdd vdd 0 {vdd}
 xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
+.include $ROOT/benches/stacks.spice
 .control
 set frame = xdut.xframe
 .include $ROOT/benches/kit_fixes.spice
@@ -18,28 +19,29 @@ else
   let input_offset_mv = 1e3 * offset_p
 end
 let vcm_out = (v(outp) + v(outn)) / 2
-if abs(vcm_out - 0.55 * v(vdd)) > 0.05
+if abs(vcm_out - 0.5 * v(vdd)) > 0.05
   echo "Error: the outputs sit at $&vcm_out V, so the operating point is not the working one"
 end
 print v(sensor) v(xdut.inn) v(xdut.xframe.folp) v(xdut.xframe.foln) vcm_out input_offset_mv
+let clamp_pa = 1e12 * abs(i(vclamp))
+print clamp_pa
+if clamp_pa > 1000
+  echo "Error: the steering clamps carry $&clamp_pa pA, so they load the outputs"
+end
 
-* stacks: tail, pair, output bottom and top, cmfb tail, follower sink
-let hr_tail_mv = 1e3 * (abs(@m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8[vdsat]))
-let hr_pair_mv = 1e3 * (abs(@m.xdut.xcore.xota.xminp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xminp.msky130_fd_pr__pfet_01v8[vdsat]))
-let hr_mirror_mv = 1e3 * (@m.xdut.xcore.xota.xmmirp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.xmmirp.msky130_fd_pr__nfet_01v8[vdsat])
-let hr_ncas_mv = 1e3 * (@m.xdut.xcore.xota.xmncasp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xota.xmncasp.msky130_fd_pr__nfet_01v8[vdsat])
-let hr_load_mv = 1e3 * (abs(@m.xdut.xcore.xota.xmloadp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xmloadp.msky130_fd_pr__pfet_01v8[vdsat]))
-let hr_pcas_mv = 1e3 * (abs(@m.xdut.xcore.xota.xmpcasp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xmpcasp.msky130_fd_pr__pfet_01v8[vdsat]))
-let hr_cmfb_tail_mv = 1e3 * (@m.xdut.xcore.xcmfb.xmcmtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xcmfb.xmcmtail.msky130_fd_pr__nfet_01v8[vdsat])
-let hr_sink_mv = 1e3 * (@m.xdut.xframe.xbias.xmsinkp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xframe.xbias.xmsinkp.msky130_fd_pr__nfet_01v8[vdsat])
-print hr_tail_mv hr_pair_mv hr_mirror_mv hr_ncas_mv hr_load_mv hr_pcas_mv hr_cmfb_tail_mv hr_sink_mv
-let headroom_min_mv = hr_tail_mv
-foreach margin hr_pair_mv hr_mirror_mv hr_ncas_mv hr_load_mv hr_pcas_mv hr_cmfb_tail_mv hr_sink_mv
-  if $margin < headroom_min_mv
-    let headroom_min_mv = $margin
+
+* stack margins in mV and the least of them
+.include $ROOT/benches/headroom.spice
+let headroom_min_mv = 1e9
+foreach stack $stacks
+  let margin_mv = 1e3 * margin_{$stack}
+  let hr_{$stack}_mv = margin_mv
+  if margin_mv < headroom_min_mv
+    let headroom_min_mv = margin_mv
   end
 end
-print headroom_min_mv
+print hr_tail_mv hr_pairp_mv hr_pairn_mv hr_mirp_mv hr_mirn_mv hr_ncasp_mv hr_ncasn_mv
+print hr_loadp_mv hr_loadn_mv hr_pcasp_mv hr_pcasn_mv hr_cmtail_mv hr_sinkp_mv hr_sinkn_mv headroom_min_mv
 .include $ROOT/benches/currents.spice
 .endc
 .end

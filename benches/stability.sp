@@ -20,6 +20,19 @@ iproben 0 gaten dc 0 ac 0
 vprobecm bleedgate vcmfb dc 0 ac 0
 iprobecm 0 bleedgate dc 0 ac 0
 
+* SETTLING PHASE
+* With --at settle_phase=1 the start-up delay node is held between the early and late taps, so the fast-settle
+* switches and the vcm bypass stay closed with the output pull-downs released, as while the channel settles.
+* The closed switches make the OTA's second stable state a firm DC solution, which every analysis then finds, so
+* the outputs are also tied to 0.5 vdd through 1e9 H, a short at DC and open in the swept band.
+.param settle_phase=0 settle_level=0.75
+bsettle xframe.idelay 0 i={settle_phase}*(v(xframe.idelay)-{settle_level})/1k
+vsettleflag settleflag 0 {settle_phase}
+lsettlep outp settletiep 1e9
+lsettlen outn settletien 1e9
+rsettlep settletiep steer {1 + (1 - settle_phase) * 1e21}
+rsettlen settletien steer {1 + (1 - settle_phase) * 1e21}
+
 .control
 let worst_dm = 180
 let worst_cm = 180
@@ -103,5 +116,16 @@ end
 let pm_dm_deg = worst_dm
 let pm_cm_deg = worst_cm
 print pm_dm_deg pm_cm_deg
+
+* settling phase: switches closed exactly when asked, pull-downs released
+op
+let closed = v(xframe.settle) > v(vdd) / 2
+let asked = v(settleflag) > 0.5
+if abs(closed - asked) > 0.5
+  echo "Error: the fast-settle switches are not in the phase that settle_phase asks for"
+end
+if v(xframe.xstart.hold) > v(vdd) / 2
+  echo "Error: the output pull-downs are on"
+end
 .endc
 .end

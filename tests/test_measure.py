@@ -8,27 +8,51 @@ from visel import measure
 RATE, TONE, COUNT = 200e3, 1e3, 1000
 
 
-def tone_record(amplitude, third=0.0, second=0.0, phase=0.0, offset=0.0):
+def tone_record(amplitude, third=0.0, second=0.0, phase=0.0, offset=0.0, drift=0.0):
     t = np.arange(COUNT) / RATE
     x = 2 * math.pi * TONE * t + phase
-    return offset + amplitude * (np.sin(x) + third * np.sin(3 * x) + second * np.cos(2 * x))
+    return offset + drift * t + amplitude * (np.sin(x) + third * np.sin(3 * x) + second * np.cos(2 * x))
 
 
 def test_gain_of_two_and_one_percent_thd():
-    gain_db, thd_pct, phase = measure.gain_and_thd(tone_record(0.7, third=0.01), tone_record(0.35), RATE, TONE)
+    gain_db, thd_pct, phase, _ = measure.gain_and_thd(tone_record(0.7, third=0.01), tone_record(0.35), RATE, TONE)
     assert gain_db == pytest.approx(20 * math.log10(2), abs=1e-9)
     assert thd_pct == pytest.approx(1.0, rel=1e-9)
     assert phase == pytest.approx(0, abs=1e-9)
 
 
 def test_thd_sums_harmonics_in_power():
-    _, thd_pct, _ = measure.gain_and_thd(tone_record(1, third=0.003, second=0.004, offset=0.9), tone_record(1), RATE, TONE)
+    _, thd_pct, _, _ = measure.gain_and_thd(tone_record(1, third=0.003, second=0.004, offset=0.9), tone_record(1), RATE, TONE)
     assert thd_pct == pytest.approx(0.5, rel=1e-9)
 
 
 def test_phase_lag_is_reported():
-    _, _, phase = measure.gain_and_thd(tone_record(1, phase=-0.1), tone_record(1), RATE, TONE)
+    _, _, phase, _ = measure.gain_and_thd(tone_record(1, phase=-0.1), tone_record(1), RATE, TONE)
     assert phase == pytest.approx(-math.degrees(0.1), rel=1e-9)
+
+
+@pytest.mark.parametrize("drift", [1.0, -1.0, 2.0])
+def test_drift_is_fitted_and_not_counted_as_harmonics(drift):
+    # 1 V/s is 1 mV/ms, the drift seen at ff_hot, against 0.05% of third harmonic
+    gain_db, thd_pct, phase, fitted = measure.gain_and_thd(tone_record(0.35355, third=5e-4, drift=drift, offset=0.01),
+                                                           tone_record(0.35355), RATE, TONE)
+    assert fitted == pytest.approx(drift, rel=1e-9)
+    assert thd_pct == pytest.approx(0.05, rel=1e-6)
+    assert gain_db == pytest.approx(0, abs=1e-9)
+    assert phase == pytest.approx(0, abs=1e-9)
+
+
+def test_unwindowed_spectrum_of_a_drift_reads_as_distortion():
+    record = tone_record(0.35355, third=5e-4, drift=1.0)
+    spectrum = np.fft.rfft(record - record.mean())
+    cycles = int(COUNT * TONE / RATE)
+    harmonics = [abs(spectrum[order * cycles]) for order in range(2, 10)]
+    assert 100 * math.sqrt(sum(h ** 2 for h in harmonics)) / abs(spectrum[cycles]) > 1.2 * 0.05
+
+
+def test_drift_on_the_reference_does_not_move_the_output_drift():
+    _, _, _, fitted = measure.gain_and_thd(tone_record(1), tone_record(1, drift=3.0), RATE, TONE)
+    assert fitted == pytest.approx(0, abs=1e-9)
 
 
 def test_inverted_output_fails():
@@ -39,6 +63,23 @@ def test_inverted_output_fails():
 def test_incoherent_record_fails():
     with pytest.raises(measure.MeasureError, match="whole number"):
         measure.gain_and_thd(tone_record(1)[:999], tone_record(1)[:999], RATE, TONE)
+
+
+def test_samples_that_are_not_numbers_fail():
+    record = tone_record(1)
+    record[500] = np.nan
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.gain_and_thd(record, tone_record(1), RATE, TONE)
+
+
+def test_records_of_unequal_length_fail():
+    with pytest.raises(measure.MeasureError, match="samples"):
+        measure.gain_and_thd(tone_record(1), tone_record(1)[:800], RATE, TONE)
+
+
+def test_too_short_a_record_fails():
+    with pytest.raises(measure.MeasureError, match="too few"):
+        measure.gain_and_thd(tone_record(1)[:40], tone_record(1)[:40], RATE, TONE)
 
 
 def test_silent_output_fails():
@@ -101,8 +142,8 @@ def test_settle_time_fails_while_still_moving():
         measure.settle_time(time, common, np.zeros_like(time), 0.0, 10e-3, 10e-3)
 
 
-@pytest.mark.parametrize("supply, final, good", [(1.8, 0.99, True), (1.8, 1.045, False), (1.8, 0.935, False),
-                                                  (1.62, 0.89, True), (1.98, 0.99, False), (1.98, 1.09, True)])
+@pytest.mark.parametrize("supply, final, good", [(1.8, 0.9, True), (1.8, 0.955, False), (1.8, 0.845, False),
+                                                  (1.62, 0.81, True), (1.98, 0.9, False), (1.98, 0.99, True)])
 def test_common_mode_against_the_supply(supply, final, good):
     if good:
         measure.check_common_mode(final, supply)
@@ -137,3 +178,23 @@ def test_noise_groups_add_in_power():
 def test_noise_source_outside_every_group_fails():
     with pytest.raises(measure.MeasureError, match="0 groups"):
         measure.noise_groups(np.array([0.0, 1.0]), {"c": np.ones(2)}, [("a", lambda name: name == "a")])
+
+
+def test_least_margins_names_the_least_in_either_order():
+    time = np.linspace(0, 1, 101)
+    low, high = np.full(101, 0.03), 0.2 + 0.1 * time
+    instants = np.array([0.25, 0.5, 0.75])
+    for margins in ({"a": low, "b": high}, {"b": high, "a": low}):
+        least, worst = measure.least_margins(time, margins, instants)
+        assert worst == "a"
+        assert least == pytest.approx({"a": 0.03, "b": 0.225})
+
+
+def test_least_margins_with_a_garbled_margin_fail():
+    time = np.linspace(0, 1, 101)
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.least_margins(time, {"a": np.full(101, np.nan)}, np.array([0.5]))
+    with pytest.raises(measure.MeasureError, match="length"):
+        measure.least_margins(time, {"a": np.ones(100)}, np.array([0.5]))
+    with pytest.raises(measure.MeasureError, match="no margin"):
+        measure.least_margins(time, {}, np.array([0.5]))

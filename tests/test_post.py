@@ -19,16 +19,25 @@ def sar_clock(time):
     return np.where(index % 5000 < 1250, VDD, 0.0)
 
 
-def main_record(folder, gain=1.0, third=0.0, swap=False):
+def main_record(folder, gain=1.0, third=0.0, swap=False, drift=0.0, margins=None, drop=None):
     time = np.arange(0, 7e-3, 25e-9)
     stimulus = 0.35355 * np.sin(2 * math.pi * 1e3 * time)
     x = 2 * math.pi * 1e3 * time
-    output = gain * 0.35355 * (np.sin(x) + third * np.sin(3 * x))
+    output = gain * 0.35355 * (np.sin(x) + third * np.sin(3 * x)) + drift * (time - 2e-3)
     positive, negative = 0.99 + output / 2, 0.99 - output / 2
     if swap:
         positive, negative = negative, positive
-    write_binary_raw(folder / "main.raw", "Transient Analysis",
-                     {"time": time, "v(csarp)": positive, "v(csarn)": negative, "v(track)": sar_clock(time), "v(stim)": stimulus})
+    vectors = {"time": time, "v(csarp)": positive, "v(csarn)": negative, "v(track)": sar_clock(time), "v(stim)": stimulus}
+    for stack in sampled.STACKS:
+        if stack != drop:
+            vectors[f"margin_{stack}"] = (margins or {}).get(stack, np.full_like(time, 0.2))
+    write_binary_raw(folder / "main.raw", "Transient Analysis", vectors)
+
+
+def kicked(time, settled, dip):
+    """A margin that holds its settled value but for 50 ns after each rise of the SAR clock."""
+    index = np.rint(time / 1e-9).astype(int)
+    return np.where(index % 5000 < 50, dip, settled)
 
 
 def test_main_gain_and_thd(tmp_path):
@@ -36,6 +45,49 @@ def test_main_gain_and_thd(tmp_path):
     figures = sampled.figures(tmp_path, VDD)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-6)
     assert figures["thd_pct"] == pytest.approx(0.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("drift", [1.0, -1.0])
+def test_main_drift_is_its_own_figure(tmp_path, drift):
+    main_record(tmp_path, third=5e-4, drift=drift)
+    figures = sampled.figures(tmp_path, VDD)
+    assert figures["drift_mv_per_ms"] == pytest.approx(drift, rel=1e-4)
+    assert figures["thd_pct"] == pytest.approx(0.05, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(0, abs=1e-5)
+
+
+@pytest.mark.parametrize("stack", ["tail", "sinkn"])
+def test_main_headroom_is_the_least_stack_at_the_samples(tmp_path, stack):
+    time = np.arange(0, 7e-3, 25e-9)
+    margins = {"ncasp": kicked(time, 0.09, 0.005), stack: np.full_like(time, 0.04)}
+    main_record(tmp_path, margins=margins)
+    figures = sampled.figures(tmp_path, VDD)
+    assert figures["headroom_min_mv"] == pytest.approx(40, abs=1e-9)
+    assert figures[f"hr_{stack}_mv"] == pytest.approx(40, abs=1e-9)
+    assert figures["hr_ncasp_mv"] == pytest.approx(90, abs=1e-9)
+    assert figures["headroom_any_time_mv"] == pytest.approx(5, abs=1e-9)
+
+
+def test_main_headroom_follows_the_tone_trough(tmp_path):
+    time = np.arange(0, 7e-3, 25e-9)
+    margins = {"pcasp": 0.12 - 0.1 * np.sin(2 * math.pi * 1e3 * time)}
+    main_record(tmp_path, margins=margins)
+    figures = sampled.figures(tmp_path, VDD)
+    assert 20 <= figures["headroom_min_mv"] <= 20.1
+    assert figures["hr_pcasp_mv"] == figures["headroom_min_mv"]
+
+
+def test_main_without_a_margin_fails(tmp_path):
+    main_record(tmp_path, drop="cmtail")
+    with pytest.raises(measure.MeasureError, match="margin_cmtail"):
+        sampled.figures(tmp_path, VDD)
+
+
+def test_main_without_raw_file_exits_non_zero(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, "-m", "visel.sampled"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 1 and result.stdout == ""
+    assert "main.raw" in result.stderr
 
 
 def test_main_swapped_outputs_fail(tmp_path):
@@ -66,21 +118,21 @@ def startup_record(folder, final_common, tau=30e-6, enabled_first=False):
 
 
 def test_startup_settles(tmp_path):
-    startup_record(tmp_path, 0.99)
+    startup_record(tmp_path, 0.9)
     figures = settling.figures(tmp_path, VDD)
-    exact = 30 * math.log(0.99 / 0.01)
+    exact = 30 * math.log(0.9 / 0.01)
     assert exact <= figures["settle_us"] <= exact + 5.0
-    assert figures["cm_final_v"] == pytest.approx(0.99, abs=1e-3)
+    assert figures["cm_final_v"] == pytest.approx(0.9, abs=1e-3)
 
 
 def test_startup_counts_from_the_rise_after_a_power_down(tmp_path):
-    startup_record(tmp_path, 0.99, enabled_first=True)
-    exact = 30 * math.log(0.99 / 0.01)
+    startup_record(tmp_path, 0.9, enabled_first=True)
+    exact = 30 * math.log(0.9 / 0.01)
     assert exact <= settling.figures(tmp_path, VDD)["settle_us"] <= exact + 5.0
 
 
 def test_startup_with_two_rises_fails(tmp_path):
-    startup_record(tmp_path, 0.99)
+    startup_record(tmp_path, 0.9)
     plot = raw.last_plot(tmp_path / "startup.raw", "Transient")
     enable = plot["v(en)"].copy()
     enable[(plot["time"] > 1.0e-3) & (plot["time"] < 1.02e-3)] = 0.0

@@ -202,8 +202,6 @@ def biasgen():
     s.nfet('MENN', 0.5, 0.15, 1, 'en_b', 'en', 'vss', 'vss', 'enable inverter')
     s.nfet('MREFSW', 2, 0.15, 1, 'iref', 'en', 'vb_cmtail', 'vss', 'blocks iref when off')
     s.nfet('MREF', 8, 4, 4, 'vb_cmtail', 'vb_cmtail', 'vss', 'vss', 'iref diode, 2 um fingers')
-    s.nfet('MSINKP', 4, 4, 2, 'isink_folp', 'vb_cmtail', 'vss', 'vss', 'follower sink, 1 uA')
-    s.nfet('MSINKN', 4, 4, 2, 'isink_foln', 'vb_cmtail', 'vss', 'vss', 'follower sink, 1 uA')
     s.newrow()
 
     # tail line and the pfet-fed branches
@@ -215,6 +213,13 @@ def biasgen():
     s.pfet('MPFOLDOK', 5, 17, 1, 'fold_ok', 'vb_tail', 'vdd', 'vdd', '0.2 uA pull-up of the overload detector')
     s.newrow()
 
+    # follower sinks at a quarter of the reference's current density, for a low vdsat under the output's troughs
+    s.pfet('MPSINK', 5, 2, 1, 'vb_sink', 'vb_tail', 'vdd', 'vdd', '2 uA, tail finger')
+    s.nfet('MNSINK', 32, 4, 8, 'vb_sink', 'vb_sink', 'vss', 'vss', 'sink diode, 0.25 uA per square')
+    s.nfet('MSINKP', 16, 4, 4, 'isink_folp', 'vb_sink', 'vss', 'vss', 'follower sink, 1 uA')
+    s.nfet('MSINKN', 16, 4, 4, 'isink_foln', 'vb_sink', 'vss', 'vss', 'follower sink, 1 uA')
+    s.newrow()
+
     # load and cascode lines
     for i in range(4):
         s.res('RPLOAD%d' % (i + 1), R20['W'], R20['L'], 'vdd' if i == 0 else 'rpload%d' % i,
@@ -222,11 +227,11 @@ def biasgen():
     s.pfet('MPPLOAD', 10, 2, 1, 'vb_pload', 'vb_pload', 'spload', 'vdd', 'load 1/4, one finger')
     s.nfet('MNPLOAD', 10, 4, 5, 'vb_pload', 'vb_cmtail', 'vss', 'vss', '2.5 uA')
     s.newrow()
-    s.res('RPCAS', R500['W'], R500['L'], 'vdd', 'spcas', 'vss', '0.5 V, load headroom')
+    s.res('RPCAS', R500['W'], 481, 'vdd', 'spcas', 'vss', '0.48 V, load headroom')
     s.pfet('MPPCAS', 4, 1, 1, 'vb_pcas', 'vb_pcas', 'spcas', 'spcas', 'cascode replica at 1 uA')
     s.nfet('MNPCAS', 4, 4, 2, 'vb_pcas', 'vb_cmtail', 'vss', 'vss', '1 uA')
     s.nfet('MNNCAS', 4, 1, 1, 'vb_ncas', 'vb_ncas', 'sncas', 'vss', 'cascode replica at 2 uA')
-    s.res('RNCAS', 0.35, 265, 'sncas', 'vss', 'vss', '0.53 V, mirror headroom')
+    s.res('RNCAS', 0.35, 230, 'sncas', 'vss', 'vss', '0.46 V, mirror headroom')
     s.newrow()
     s.nfet('MNBLEED', 2, 4, 1, 'vb_bleed', 'vb_bleed', 'sbleed', 'vss', 'fixed bleed 1/15, one finger')
     for i in range(5):
@@ -241,14 +246,15 @@ def biasgen():
     s.nfet('MOFFNCAS', 1, 0.15, 1, 'vb_ncas', 'en_b', 'vss', 'vss', 'off pull')
     s.nfet('MOFFBLEED', 1, 0.15, 1, 'vb_bleed', 'en_b', 'vss', 'vss', 'off pull')
     s.nfet('MOFFREF', 1, 0.15, 1, 'vb_cmtail', 'en_b', 'vss', 'vss', 'off pull')
+    s.nfet('MOFFSINK', 1, 0.15, 1, 'vb_sink', 'en_b', 'vss', 'vss', 'off pull')
     s.newrow()
 
     # vcm divider and filter
     # The divider stays on in power-down, so vcm is ready when the start-up bypass opens.
     for i in range(20):
-        top = 'vdd' if i == 0 else ('vcm_div' if i == 9 else 'div%d' % i)
-        bottom = 'vcm_div' if i == 8 else ('vss' if i == 19 else 'div%d' % (i + 1))
-        s.res('RDIV%d' % (i + 1), R400['W'], R400['L'], top, bottom, 'vss', '9 over 11 units, 0.55 vdd')
+        top = 'vdd' if i == 0 else ('vcm_div' if i == 10 else 'div%d' % i)
+        bottom = 'vcm_div' if i == 9 else ('vss' if i == 19 else 'div%d' % (i + 1))
+        s.res('RDIV%d' % (i + 1), R400['W'], R400['L'], top, bottom, 'vss', '10 over 10 units, 0.5 vdd')
     s.newrow()
     s.pfet('MPRA', 0.42, 4, 1, 'prmid', 'prmid', 'vcm_div', 'vcm_div', 'pseudo-resistor, 60 Tohm at tt')
     s.pfet('MPRB', 0.42, 4, 1, 'prmid', 'prmid', 'vcm', 'vcm_div', 'well on vcm_div, no junction on vcm')
@@ -305,7 +311,7 @@ def startup():
 
 def pseudores():
     s = Sheet(['vdd', 'vss', 'out', 'fol', 'in', 'settle'])
-    s.nfet('MF', 2, 2, 1, 'vdd', 'out', 'fol', 'fol', 'follower, 0.64 V shift at 1 uA')
+    s.nfet('MF', 8, 2, 2, 'vdd', 'out', 'fol', 'vss', 'follower in the substrate, gain 0.85', model='nfet_01v8_lvt')
     s.nfet('M1', 0.42, 5, 1, 'n1', 'n1', 'fol', 'fol', '150 G at ff_hot, well on fol')
     s.nfet('M2', 0.42, 5, 1, 'n2', 'n2', 'n1', 'n1', 'as M1, well leaks to fol')
     s.nfet('M3', 0.42, 5, 1, 'in', 'in', 'n2', 'n2', 'as M1, drain only on in')
@@ -317,7 +323,7 @@ def pseudores():
     s.nfet('MS2', 0.42, 1, 1, 'n2', 'settle', 'n1', 'n1', 'shorts M2, in its well')
     s.nfet('MS3', 0.42, 1, 1, 'in', 'settle', 'n2', 'n2', 'shorts M3, in its well')
     s.newrow()
-    s.diode('D1', 'fol', 'vdd', 24, 20, 'pwell of MF, M1 and MS1, shared drains')
+    s.diode('D1', 'fol', 'vdd', 10.1, 15.7, 'pwell of M1 and MS1, shared drains')
     s.diode('D2', 'n1', 'vdd', 10.1, 15.7, 'pwell of M2 and MS2, shared drains')
     s.diode('D3', 'n2', 'vdd', 10.1, 15.7, 'pwell of M3 and MS3, shared drains')
     s.diode('D4', 'vss', 'vdd', 120, 44, 'deep n-well, 10 x 12 um', model='model__parasitic__diode_ps2dn')

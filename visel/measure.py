@@ -41,44 +41,71 @@ def sar_instants(time, track, threshold, hold_delay):
 
 # TONE
 def tone(samples, reference, rate, frequency, harmonics=9):
-    """Gain (complex, output over reference) and THD of a coherently sampled tone.
+    """Gain (complex, output over reference), THD and linear drift of a coherently sampled tone.
 
-    Both records must hold a whole number of periods. THD counts harmonics 2 to `harmonics`, folded into the
-    first Nyquist zone, against the output's fundamental.
+    Both records must hold a whole number of periods. Each is fitted by least squares with an offset, a straight
+    ramp and the tone's harmonics 1 to `harmonics` together, so that a slow drift of the output is reported as
+    drift (V/s) and not counted as harmonics, which an unwindowed FFT of a ramp would do.
     """
     samples, reference = np.asarray(samples, float), np.asarray(reference, float)
     count = samples.size
-    if count != reference.size or count < 16:
+    if samples.ndim != 1 or reference.ndim != 1 or count != reference.size:
         raise MeasureError(f"output and reference hold {count} and {reference.size} samples")
+    if count < 4 * (2 * harmonics + 2):
+        raise MeasureError(f"{count} samples are too few to fit {harmonics} harmonics with an offset and a drift")
+    if not (np.all(np.isfinite(samples)) and np.all(np.isfinite(reference))):
+        raise MeasureError("a sample is not a finite number")
     cycles = count * frequency / rate
     if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
         raise MeasureError(f"{count} samples at {rate:g} Hz hold {cycles:g} periods of {frequency:g} Hz, not a whole number")
     cycles = int(round(cycles))
-    if 2 * cycles >= count:
-        raise MeasureError("the tone lies at or above half the sample rate")
-    output = np.fft.rfft(samples - samples.mean())
-    stimulus = np.fft.rfft(reference - reference.mean())
-    if abs(stimulus[cycles]) == 0:
+    if 2 * harmonics * cycles >= count:
+        raise MeasureError(f"harmonic {harmonics} of the tone lies at or above half the sample rate")
+
+    # FIT
+    index = np.arange(count)
+    phase = 2 * math.pi * cycles * index / count
+    columns = [np.ones(count), (index - (count - 1) / 2) / count]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    basis = np.column_stack(columns)
+    fit, *_ = np.linalg.lstsq(basis, np.column_stack([samples, reference]), rcond=None)
+
+    # A record y = Re(X exp(j k w t)) has the coefficient Re(X) on cos and -Im(X) on sin.
+    output = fit[2::2, 0] - 1j * fit[3::2, 0]
+    stimulus = fit[2, 1] - 1j * fit[3, 1]
+    if abs(stimulus) == 0:
         raise MeasureError("the reference holds no tone")
-    fundamental = abs(output[cycles])
+    fundamental = abs(output[0])
     if fundamental == 0:
         raise MeasureError("the output holds no tone")
-    power = 0.0
-    for order in range(2, harmonics + 1):
-        bin_ = (order * cycles) % count
-        bin_ = min(bin_, count - bin_)
-        if bin_ in (0, cycles):
-            continue
-        power += abs(output[bin_]) ** 2
-    return output[cycles] / stimulus[cycles], math.sqrt(power) / fundamental
+    thd = math.sqrt(float(np.sum(abs(output[1:]) ** 2))) / fundamental
+    drift = fit[1, 0] * rate / count
+    return output[0] / stimulus, thd, drift
 
 
 def gain_and_thd(samples, reference, rate, frequency, harmonics=9):
-    """Gain in dB and THD in percent; an inverted output is an error, not a gain."""
-    gain, thd = tone(samples, reference, rate, frequency, harmonics)
+    """Gain in dB, THD in percent, phase in degrees and drift in V/s; an inverted output is an error, not a gain."""
+    gain, thd, drift = tone(samples, reference, rate, frequency, harmonics)
     if gain.real <= 0:
         raise MeasureError(f"the output is inverted against the stimulus (phase {math.degrees(np.angle(gain)):.1f} deg)")
-    return 20 * math.log10(abs(gain)), 100 * thd, math.degrees(np.angle(gain))
+    return 20 * math.log10(abs(gain)), 100 * thd, math.degrees(np.angle(gain)), drift
+
+
+# HEADROOM
+def least_margins(time, margins, instants):
+    """Least value of each margin at the sampling instants, and the name of the least of them."""
+    if not margins:
+        raise MeasureError("no margin to judge")
+    least = {}
+    for name, wave in margins.items():
+        wave = np.asarray(wave, float)
+        if wave.shape != np.shape(time):
+            raise MeasureError(f"margin {name} and time differ in length")
+        if not np.all(np.isfinite(wave)):
+            raise MeasureError(f"margin {name} holds a value that is not a finite number")
+        least[name] = float(np.min(sample(time, wave, instants)))
+    return least, min(least, key=least.get)
 
 
 # START-UP
@@ -99,7 +126,7 @@ def settle_time(time, common, differential, start, common_tolerance, differentia
     return max(settled - start, 0.0), final
 
 
-def check_common_mode(final, supply, ratio=0.55, tolerance=0.05):
+def check_common_mode(final, supply, ratio=0.5, tolerance=0.05):
     """The settled output common mode must sit near ratio times the supply, which the waveform itself can't tell."""
     target = ratio * supply
     if abs(final - target) > tolerance:

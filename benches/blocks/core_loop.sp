@@ -18,8 +18,8 @@ Vsaron saron 0 {sar_on*vdd}
 Vsaroff saroff 0 {(1-sar_on)*vdd}
 
 * CLOSED LOOP
-xbias vdd vss iref en vcm_div vcm idelay folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
-xcore vdd vss inp inn outp outn vcm vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail core
+xbias vdd vss iref en vcm_div vcm idelay fold_ok folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
+xcore vdd vss inp inn outp outn vcm vcmfb vcmfb fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail core
 
 * sensor, matching and feedback capacitors
 Vstim stim 0 dc 0 ac 1 sin(0 {stim_pk} 1k)
@@ -30,8 +30,8 @@ Cfp outp inn {cf}
 Cfn outn inp {cf}
 
 * Follower stand-ins clip at vdd - 1.3 V so that the bench has no second DC solution with the outputs at vdd.
-Bfolp folp 0 v=min(max(v(outp)-0.64, 0), vdd-1.3)
-Bfoln foln 0 v=min(max(v(outn)-0.64, 0), vdd-1.3)
+Bfolp folp 0 v=min(max(v(outp)-0.51, 0), vdd-1.3)
+Bfoln foln 0 v=min(max(v(outn)-0.51, 0), vdd-1.3)
 Rpseudop folp inn 1T
 Rpseudon foln inp 1T
 
@@ -42,29 +42,35 @@ XCSARP sarp vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 XSNN outn saron sarn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 XSPN outn saroff sarn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 XCSARN sarn vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
+* With the switch open each SAR capacitor would float, and at gmin 1e-18 the solver then lands off the working
+* point. 1 Gohm to vdd/2 stands in for the SAR's reset switch.
+Vsarcm sarcm 0 {vdd/2}
+Rsarp sarp sarcm 1G
+Rsarn sarn sarcm 1G
+Rsarp2 sarp2 sarcm 1G
+Rsarn2 sarn2 sarcm 1G
 
 * LOOP-GAIN COPY
-* The OTA outputs are cut from the rest of the loop by a series voltage probe and a shunt current probe (Middlebrook),
-* which stay at zero outside the loop-gain runs. Probing inside the core subcircuit is not possible, so this copy repeats its contents.
-xbias2 vdd vss iref2 en vcm_div2 vcm2 idelay2 folp2 foln2 vb_tail2 vb_pload2 vb_pcas2 vb_ncas2 vb_bleed2 vb_cmtail2 biasgen
+* The copy is opened at the core's inputs for the differential loop and between vcmfb and the steered bleed
+* gates for the common-mode loop (Middlebrook), since the core is one cell. The probes stay at zero outside the
+* loop-gain runs, and the plus side of each sits on the side that the loop drives next.
+xbias2 vdd vss iref2 en vcm_div2 vcm2 idelay2 fold_ok2 folp2 foln2 vb_tail2 vb_pload2 vb_pcas2 vb_ncas2 vb_bleed2 vb_cmtail2 biasgen
 Iref2 vref iref2 2u
 Vdelay2 idelay2 0 0.9
-xota2 vdd vss inp2 inn2 otap2 otan2 vcmfb2 vb_tail2 vb_pload2 vb_pcas2 vb_ncas2 vb_bleed2 ota
-xcmfb2 vdd vss outp2 outn2 vcm2 vcmfb2 vb_cmtail2 cmfb
-cwireoutp2 outp2 vss 20f
-cwireoutn2 outn2 vss 20f
-cwirecmfb2 vcmfb2 vss 10f
-Vprobep outp2 otap2 dc 0 ac 0
-Vproben outn2 otan2 dc 0 ac 0
-Iprobep 0 outp2 dc 0 ac 0
-Iproben 0 outn2 dc 0 ac 0
+xcore2 vdd vss gatep2 gaten2 outp2 outn2 vcm2 vcmfb2 steer2 fold_ok2 vb_tail2 vb_pload2 vb_pcas2 vb_ncas2 vb_bleed2 vb_cmtail2 core
+Vprobep gatep2 inp2 dc 0 ac 0
+Vproben gaten2 inn2 dc 0 ac 0
+Iprobep 0 gatep2 dc 0 ac 0
+Iproben 0 gaten2 dc 0 ac 0
+Vprobecm steer2 vcmfb2 dc 0 ac 0
+Iprobecm 0 steer2 dc 0 ac 0
 Cmain2 0 inp2 {cmain}
 Cpar2 inp2 0 {cpar}
 C02 inn2 0 {c0}
 Cfp2 outp2 inn2 {cf}
 Cfn2 outn2 inp2 {cf}
-Bfolp2 folp2 0 v=min(max(v(outp2)-0.64, 0), vdd-1.3)
-Bfoln2 foln2 0 v=min(max(v(outn2)-0.64, 0), vdd-1.3)
+Bfolp2 folp2 0 v=min(max(v(outp2)-0.51, 0), vdd-1.3)
+Bfoln2 foln2 0 v=min(max(v(outn2)-0.51, 0), vdd-1.3)
 Rpseudop2 folp2 inn2 1T
 Rpseudon2 foln2 inp2 1T
 XSNP2 outp2 saron sarp2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
@@ -97,49 +103,62 @@ meas ac peak_db max gain_db
 * LOOP GAINS, SAR SWITCH CLOSED THEN OPEN
 alter vstim acmag=0
 foreach sw 1 0
-  let von = $sw * op1.supply
-  let voff = op1.supply - von
-  alter vsaron dc = von
-  alter vsaroff dc = voff
-  foreach mode -1 1
-    alter vprobep acmag=1
-    alter vproben acmag=1
-    if $mode < 0
-      set loop = differential
-      alter vproben acphase=180
-      alter iproben acphase=180
-    else
-      set loop = common-mode
-      alter vproben acphase=0
-      alter iproben acphase=0
-    end
-    ac dec 20 1 1G
-    set vplot = $curplot
-    let tv = -(v(otap2) + $mode*v(otan2))/(v(outp2) + $mode*v(outn2))
-    alter vprobep acmag=0
-    alter vproben acmag=0
-    alter iprobep acmag=1
-    alter iproben acmag=1
-    ac dec 20 1 1G
-    let ifwd = -(i(vprobep) + $mode*i(vproben))
-    let ti = -ifwd/(ifwd + 2)
-    let t = (ti*{$vplot}.tv - 1)/(ti + {$vplot}.tv + 2)
-    let tdb = db(t)
-    let tph = cph(t)*180/pi
-    alter iprobep acmag=0
-    alter iproben acmag=0
-    let f_cross = -1
-    let phase_cross = -1
-    meas ac t_dc_db find tdb at=10
-    meas ac f_cross when tdb=0 fall=last
-    meas ac phase_cross find tph at=f_cross
-    let pm = 180 + phase_cross
-    echo "$loop loop, sar_on $sw: T(10 Hz) $&t_dc_db dB, crossover $&f_cross Hz, phase margin $&pm deg"
-  end
+  alterparam sar_on = $sw
+  reset
+  alter vstim acmag=0
+
+  * differential loop, opened at the inputs
+  alter vprobep acmag=1
+  alter vproben acmag=1
+  alter vproben acphase=180
+  ac dec 20 1 1G
+  set vplot = $curplot
+  let tv = -(v(inp2) - v(inn2))/(v(gatep2) - v(gaten2))
+  alter vprobep acmag=0
+  alter vproben acmag=0
+  alter iprobep acmag=1
+  alter iproben acmag=1
+  alter iproben acphase=180
+  ac dec 20 1 1G
+  let idrive = i(vprobep) - i(vproben)
+  let ti = idrive/(2 - idrive)
+  let t = (ti*{$vplot}.tv - 1)/(ti + {$vplot}.tv + 2)
+  alter iprobep acmag=0
+  alter iproben acmag=0
+  let tdb = db(t)
+  let tph = cph(t)*180/pi
+  let f_cross = -1
+  let phase_cross = -1
+  meas ac t_dc_db find tdb at=10
+  meas ac f_cross when tdb=0 fall=last
+  meas ac phase_cross find tph at=f_cross
+  let pm = 180 + phase_cross
+  echo "differential loop, sar_on $sw: T(10 Hz) $&t_dc_db dB, crossover $&f_cross Hz, phase margin $&pm deg"
+
+  * common-mode loop, opened at the steered bleed gates
+  alter vprobecm acmag=1
+  ac dec 20 1 1G
+  set vplot = $curplot
+  let tv = -v(vcmfb2)/v(steer2)
+  alter vprobecm acmag=0
+  alter iprobecm acmag=1
+  ac dec 20 1 1G
+  let idrive = i(vprobecm)
+  let ti = idrive/(1 - idrive)
+  let t = (ti*{$vplot}.tv - 1)/(ti + {$vplot}.tv + 2)
+  alter iprobecm acmag=0
+  let tdb = db(t)
+  let tph = cph(t)*180/pi
+  let f_cross = -1
+  let phase_cross = -1
+  meas ac t_dc_db find tdb at=10
+  meas ac f_cross when tdb=0 fall=last
+  meas ac phase_cross find tph at=f_cross
+  let pm = 180 + phase_cross
+  echo "common-mode loop, sar_on $sw: T(10 Hz) $&t_dc_db dB, crossover $&f_cross Hz, phase margin $&pm deg"
 end
-alter vsaron dc = op1.supply
-alter vsaroff dc = 0
-alter vstim acmag=1
+alterparam sar_on = 1
+reset
 
 * NOISE BY DEVICE GROUP
 noise v(outp,outn) vstim dec 20 20 20k 1

@@ -17,13 +17,13 @@ Vpin refout iref 0
 Vdelay idelay 0 0.9
 
 * CORE AND BIAS
-xbias vdd vss iref en vcm_div vcm idelay folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
-xcore vdd vss inp inn outp outn vcm vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail core
+xbias vdd vss iref en vcm_div vcm idelay fold_ok folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
+xcore vdd vss inp inn outp outn vcm vcmfb vcmfb fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail core
 
 * FOLLOWER AND PSEUDO-RESISTOR STAND-INS
 * The follower stand-ins clip at vdd - 1.3 V so that the bench has no second DC solution with the outputs at vdd.
-Bfolp folp 0 v=min(max(v(outp)-0.64, 0), vdd-1.3)
-Bfoln foln 0 v=min(max(v(outn)-0.64, 0), vdd-1.3)
+Bfolp folp 0 v=min(max(v(outp)-0.51, 0), vdd-1.3)
+Bfoln foln 0 v=min(max(v(outn)-0.51, 0), vdd-1.3)
 Rpseudop folp inn 1T
 Rpseudon foln inp 1T
 
@@ -34,7 +34,7 @@ set noaskquit
 op
 echo "NODES (V)"
 print v(outp) v(outn) v(inp) v(inn) v(vcm) v(vcm_div)
-print v(xcore.xota.tail) v(xcore.xota.foldp) v(xcore.xota.foldn) v(xcore.xota.mirp) v(xcore.xota.loadp) v(xcore.vcmfb)
+print v(xcore.xota.tail) v(xcore.xota.foldp) v(xcore.xota.foldn) v(xcore.xota.mirp) v(xcore.xota.loadp) v(vcmfb)
 print v(vb_tail) v(vb_pload) v(vb_pcas) v(vb_ncas) v(vb_bleed) v(vb_cmtail) v(iref)
 
 echo "CURRENTS (uA)"

@@ -17,8 +17,8 @@ Vsaron saron 0 {sar_on*vdd}
 Vsaroff saroff 0 {(1-sar_on)*vdd}
 
 * CLOSED LOOP
-xbias vdd vss iref en vcm_div vcm idelay folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
-xcore vdd vss inp inn outp outn vcm vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail core
+xbias vdd vss iref en vcm_div vcm idelay fold_ok folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
+xcore vdd vss inp inn outp outn vcm vcmfb vcmfb fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail core
 
 * sensor, matching and feedback capacitors
 Vstim stim 0 0
@@ -29,8 +29,8 @@ Cfp outp inn {cf}
 Cfn outn inp {cf}
 
 * Follower stand-ins clip at vdd - 1.3 V so that the bench has no second DC solution with the outputs at vdd.
-Bfolp folp 0 v=min(max(v(outp)-0.64, 0), vdd-1.3)
-Bfoln foln 0 v=min(max(v(outn)-0.64, 0), vdd-1.3)
+Bfolp folp 0 v=min(max(v(outp)-0.51, 0), vdd-1.3)
+Bfoln foln 0 v=min(max(v(outn)-0.51, 0), vdd-1.3)
 * The fast-settle switches and the vcm filter bypass of the start-up block are closed during this start.
 Rsettlep folp inn 1Meg
 Rsettlen foln inp 1Meg
@@ -52,7 +52,7 @@ XCSARN sarn vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1 m=1
 
 * OUTPUTS RELEASED FROM 0 V WITH THE BIAS UP
 tran 10n 100u
-let target = 0.55*mean(v(vdd))
+let target = 0.5*mean(v(vdd))
 let cm = (v(outp) + v(outn))/2
 let dm = v(outp) - v(outn)
 let cm_error = abs(cm - target)
@@ -69,7 +69,7 @@ echo "released with bias up: cm end $&cm_end V (target $&target), peak $&cm_peak
 
 * SUPPLY, BIAS AND OUTPUTS ALL FROM 0 V
 tran 10n 200u uic
-let target = 0.55*mean(v(vdd))
+let target = 0.5*mean(v(vdd))
 let cm = (v(outp) + v(outn))/2
 let dm = v(outp) - v(outn)
 let cm_error = abs(cm - target)

@@ -1,5 +1,5 @@
 known answer: pseudo-resistor noise current against 4kT Re(Y)
-.param vout={0.55*vdd}
+.param vout={0.5*vdd}
 
 * STIMULUS
 vsupply vdd 0 {vdd}

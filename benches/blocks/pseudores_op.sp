@@ -3,7 +3,7 @@ pseudores operating point, chain resistance and noise line
 * and hides microamps of KCL error at a teraohm node. The altermod lines below set rs to 900,
 * the kit's value in the units of its own area, before any analysis.
 
-.param vout={0.55*vdd}
+.param vout={0.5*vdd}
 .csparam cf=2.5p ct=5.8p                      $ feedback and total input capacitance
 
 * STIMULUS
