@@ -24,7 +24,7 @@ Ports
      - sensor node, high impedance, the OTA input inp
    * - outp, outn
      - output
-     - differential output, common mode 0.55 vdd
+     - differential output, common mode 0.5 vdd
    * - iref
      - input
      - 2 uA reference current into the pin
@@ -61,15 +61,17 @@ open the differential loop at the OTA inputs without a probe inside the IP.
      - res_high_po sense resistors (4.4 Mohm) with MIM bypass, nfet pair in weak inversion against vcm, mirror
        into the diode that sets the steered bleed gates (vcmfb)
    * - pseudores
-     - nfet source follower from one output (the level shift, bulk on its source), then three nfet_01v8 0.42/5
-       in series in deep n-well to the opposite input, and the fast-settle switch as three nfet 0.42/1, one
-       across each chain device in that device's p-well, with the pwell to deep n-well diodes in the schematic
+     - nfet_01v8_lvt source follower (8/2) from one output in the substrate (the level shift, gain 0.85),
+       then three nfet_01v8 0.42/5 in series in deep n-well to the opposite input, and the fast-settle switch
+       as three nfet 0.42/1, one across each chain device in that device's p-well, with the pwell to deep
+       n-well diodes in the schematic
    * - startup
      - the settle line for the fast-settle switches, a switch across the vcm filter, an nfet pull-down on each
        output, and a current-starved delay with an early and a late tap
    * - biasgen
-     - iref diode, mirrors and replica bias for the ota and cmfb, 1 uA follower sinks, the start-up delay
-       current, the 0.55 vdd divider of res_high_po with its own pseudo-resistor filter, power-down pulls
+     - iref diode, mirrors and replica bias for the ota and cmfb, 1 uA follower sinks from their own diode at
+       0.25 uA per square, the start-up delay current, the 0.5 vdd divider of res_high_po with its own
+       pseudo-resistor filter, power-down pulls
    * - trim
      - C0min of 1.89 pF plus five binary 90 fF MIM units, each switched by an nfet whose gate takes the bit and
        whose source takes its inverse
@@ -83,7 +85,7 @@ Start-up
 --------
 
 The OTA has a second stable state with both outputs at vdd. The followers then lift both inputs to about
-1.16 V, the pfet pair is cut off, the loads hold the outputs high, and the cmfb can only turn the bleed off,
+1.3 V at tt, the pfet pair is cut off, the loads hold the outputs high, and the cmfb can only turn the bleed off,
 which creates no current. The start-up block therefore holds both outputs at vss while enable is low.
 
 The sequence after enable rises:
@@ -120,25 +122,36 @@ Operating point
      - Input common mode
    * - tt
      - 1.80 V
-     - 0.99 V
-     - 0.35 V
+     - 0.90 V
+     - 0.39 V
    * - ss_cold
      - 1.62 V
-     - 0.89 V
-     - 0.22 V
+     - 0.81 V
+     - 0.27 V
    * - ff_hot
      - 1.98 V
-     - 1.09 V
-     - 0.50 V
+     - 0.99 V
+     - 0.51 V
 
-The bench op prints the saturation margin of each stack at every corner, and the row headroom holds the least
-of them above 50 mV. The chain is about 3 Tohm at tt and 155 Gohm at ff_hot, so f_low runs from about 1.4 mHz
-at ss_cold to 0.42 Hz at ff_hot (bench ac, schematic).
+The input common mode is a compromise between two stacks. The inputs carry about 70 mV of common-mode signal at
+the THD row, because the sensor drives one side only, and that swing eats the tail's margin. The follower node
+swings with the output, 0.85 times 177 mV peak, and that eats the follower sink's margin. At ss and 0 C the two
+margins are within about 15 mV of each other (doc/crossings.rst). The output common mode of 0.5 vdd splits the
+room left by the full-scale tone evenly between the cascoded output bottom and top at 1.62 V.
+
+Bench main prints the saturation margin of every stack at the SAR samples of the full-scale tone, and the row
+headroom holds the least of them at or above 50 mV. vds comes from the channel's nets and vdsat from bench-side
+copies of each device (benches/stacks.spice), so the bench will also work on the extracted core, whose devices
+are renumbered. The SAR's track edge kicks the fold and mirror nodes for about 100 ns after each sample. The
+mirror's margin dips below zero then (figure headroom_any_time_mv), which is recovery from the kick and is shown
+but not judged. Bench op prints the same margins at DC. The chain is about 3 Tohm at tt and 143 Gohm at ff_hot,
+so f_low runs from about 1.2 mHz at ss_cold to 0.36 Hz at ff_hot (bench ac, schematic).
 
 ngspice's operating point can land in the second stable state. The small-signal benches therefore solve a first
-operating point with the outputs tied to 0.55 vdd, open the ties, and stop with an error when the analysis
-itself shows a dead channel (benches/operating_point.spice, the in-band check of bench noise, the signal check
-of bench psrr).
+operating point with the outputs tied to 0.5 vdd, open the ties, and clamp each output 0.2 V above 0.5 vdd
+through a bench-side diode that is off at the working point (bench op checks its current). They stop with an
+error when the analysis itself shows a dead channel (benches/operating_point.spice, the in-band check of bench
+noise, the signal check of bench psrr).
 
 Benches
 -------
@@ -163,13 +176,14 @@ with real edges, and every bench runs at the nominal trim code.
      - vout_uv, the output noise of each device group, and the branch currents that show k
    * - main
      - transient of 7 ms from power-down, tone from 0.5 ms, 1000 SAR samples from 2 ms to 7 ms
-     - gain_db, thd_pct
+     - gain_db, thd_pct, drift_mv_per_ms, headroom_min_mv and each stack's margin
    * - psrr
      - AC at 217 Hz, 10 mV on vdd, against the signal gain, 20 mismatch samples a corner
      - psrr_217_db
    * - stability
      - loop gain by Tian's method, differential loop opened at the OTA inputs and common-mode loop at the
-       steered bleed gates, SAR switch closed and open
+       steered bleed gates, SAR switch closed and open. With ``--at settle_phase=1`` the fast-settle switches
+       are held closed, as while the channel settles.
      - pm_dm_deg, pm_cm_deg
    * - startup
      - transient of 2 ms. The channel starts enabled in its second stable state, and a 10 us power-down
@@ -180,8 +194,21 @@ with real edges, and every bench runs at the nominal trim code.
      - idd_ua, idd_pd_ua
    * - op
      - operating point
-     - input_offset_mv, headroom_min_mv and each stack's margin
+     - input_offset_mv and each stack's margin at DC
 
 settle_us is the time from the rise of enable until the samples' common mode stays within 10 mV of its final
 value and their differential value within 10 mV of zero. The bench fails, rather than giving a figure, unless
-that final common mode lies within 50 mV of 0.55 vdd, computed from the supply.
+that final common mode lies within 50 mV of 0.5 vdd, computed from the supply.
+
+gain_db, thd_pct and drift_mv_per_ms come from one least-squares fit of the 1000 samples with an offset, a
+straight drift and the tone's first nine harmonics. An unwindowed FFT would count a drift of the output as
+harmonics. The drift is reported in mV per ms of the differential output.
+
+Block benches
+-------------
+
+The block benches in benches/blocks are [[bench]] entries of signoff/visel.toml that no row reads, so
+``signoff run`` skips them. Each runs with the configuration's models and options, for example
+``signoff sim signoff/visel.toml pseudores_op --corner ff_hot``. Benches that hold the OTA use the core
+subcircuit, with its loops opened at the core's own pins, because the core will be drawn and extracted as one
+cell.

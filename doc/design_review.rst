@@ -187,8 +187,8 @@ worked these cases. Figures marked "model check" came from single-device runs.
      - The corner crossings of the specification (slow and cold, fast and hot at low supply, passives
        against transistors) are not what the plan ran.
      - minor
-     - Later: the crossing runs outside CI.
-     - pending: crossings
+     - Each block's shortest bench runs once at five crossings outside CI (signoff/crossings.toml).
+     - make crossings, recorded in doc/crossings.rst
    * - R11
      - If startup_mm ran at every corner, the CPU total would pass 30 minutes on one core.
      - minor
@@ -323,5 +323,19 @@ now put about 0.004% of THD into the input, against 0.2% for the single switch (
      - While settling, the closed switches (45 kohm in series) add a pole and a zero near 442 kHz and 1.41 MHz
        to the feedback factor, about 10 deg at the crossover. The stability bench runs with the switches open.
      - minor
-     - Later: a loop-gain run with the switches closed.
-     - not covered yet
+     - A loop-gain run with the switches held closed (bench stability, ``--at settle_phase=1``).
+     - differential loop 67.9 deg at tt, 69.3 deg at ss_cold and 66.8 deg at ff_hot against 78.4 deg to
+       78.7 deg with the switches open. Common-mode loop 63.3 deg to 64.7 deg (schematic)
+
+Bias changes after the crossing runs
+------------------------------------
+
+The headroom under the full-scale tone and the crossings led to the changes below (doc/failures.rst,
+doc/crossings.rst). They move the operating point of every block. They have not been through the design review,
+so they stand in signoff/pending until they have.
+
+- Output common mode at 0.5 vdd, from the divider's tap moved by one unit (it was 0.55 vdd, cases 1 and 14).
+- Followers as nfet_01v8_lvt 8/2 in the substrate, bulk on vss, with a gain of 0.85 (case R9 had the bulk on the
+  source).
+- Follower sinks of 16/4 at 1 uA from their own 2 uA diode, with its own power-down pull.
+- pfet cascode bias 0.48 V below vdd and nfet cascode bias 0.46 V above vss (0.5 V and 0.53 V before).

@@ -81,3 +81,58 @@ Operating point in the second stable state
 - Fix: with the split switch the runs land in the working state, but nothing guarantees it. Bench noise and
   bench psrr now stop with an error when their own transfer shows a dead channel, and bench op does when the
   outputs sit away from 0.55 vdd, so a run in the wrong state fails instead of passing.
+
+Follower sinks out of saturation under the tone
+-----------------------------------------------
+
+- Failed: with the full-scale tone playing, the follower sinks' margin fell to -25 mV at ss_cold (at the SAR
+  samples) and to -41 mV at ss and 0 C with low passives (over the record), where it was 129 mV at DC (bench
+  main, schematic).
+- Cause: the follower node swings with the output, 177 mV peak, and the 0.67 V shift left the sink about
+  0.22 V at DC. At 1 uA per square the sink needs about 90 mV (bench op, ss_cold). Raising the input common
+  mode alone does not help, because the inputs also carry about 70 mV of common-mode signal, which the tail
+  cannot spare at ss and 0 C.
+- Fix: the follower is an nfet_01v8_lvt (8/2) in the substrate, whose body effect cuts the swing at the sink
+  to 0.85 of the output's. The sinks run at 0.25 uA per square from their own diode, for a lower vdsat, and
+  the input common mode sits between the tail's and the sinks' needs. The sinks now keep 79 mV at ss_cold and
+  60 mV at the low-passive crossing, the tail 64 mV and 53 mV (bench main, schematic).
+
+Output cascodes in triode on the peaks
+--------------------------------------
+
+- Failed: at ff, 1.62 V and 70 C the pfet cascodes' margin fell to -28 mV on the tone's peaks (bench main,
+  crossing ff_hot_1v62, schematic).
+- Cause: with the outputs at 0.55 vdd the output top has about 110 mV in all at 1.62 V once the peak is taken,
+  while the bottom has about 260 mV. Moving the cascode bias alone would take the load's margin below 50 mV at
+  ss with high or low passives.
+- Fix: output common mode at 0.5 vdd (divider tap moved by one unit), pfet cascode bias 0.48 V below vdd and
+  nfet cascode bias 0.46 V above vss. The cascodes keep 61 mV there (bench main, schematic).
+
+Headroom figure set by the SAR's kick
+-------------------------------------
+
+- Failed: the least margin over the continuous record sat 90 mV to 140 mV below the same stack's least at the
+  SAR samples, always on the mirror or the pair (bench main at tt and ss_cold, schematic).
+- Cause: at each track edge the SAR capacitor, reset to vdd/2, shares charge with the output. For about 100 ns
+  the fold node rises and the mirror current jumps, and the mirror's margin dips below zero.
+- Fix: the stacks are judged at the SAR samples, where the output must have settled. The continuous least is
+  printed as headroom_any_time_mv and not judged.
+
+Small-signal benches in the second stable state again
+-----------------------------------------------------
+
+- Failed: after the follower change, 6 of 20 psrr samples at ss_cold and the op bench at two ss crossings
+  solved to both outputs at vdd (bench psrr and bench op, schematic).
+- Cause: the lvt followers lift the inputs higher in that state, so it is a firmer DC solution, and the
+  steering ties are open when the analysis solves its own operating point.
+- Fix: bench-side clamps 0.2 V above 0.5 vdd on both outputs (benches/operating_point.spice). They carry
+  0.1 nA to 0.3 nA at the working point, and bench op fails if they carry more than 1 nA.
+
+Loop-gain copy off its working point at gmin 1e-18
+--------------------------------------------------
+
+- Failed: in block bench core_loop, both loop gains read -30 dB to -160 dB with the SAR switch open, after the
+  bench moved from its own runner (gmin 1e-15) to signoff (gmin 1e-18).
+- Cause: with the switch open each SAR capacitor floats, and the solver landed with the outputs near 0.26 V.
+- Fix: 1 Gohm from each SAR capacitor to vdd/2 stands in for the SAR's reset switch. Both loops then show their
+  margins with the switch open and closed.

@@ -8,7 +8,8 @@ own admittance. We check ngspice against both before any .noise figure enters th
 (Tools accurately simulate noise in mixed-signal ASICs, transistor-level simulation).
 
 Both testbenches run at tt (1.8 V, 27 C) with the kit's combined models in ngspice-45, through
-``tools/blocksim``. Nothing here was run at ss_cold or ff_hot.
+``signoff sim`` with the configuration's models and options (gmin 1e-18). Nothing here was run at
+ss_cold or ff_hot.
 
 Input device
 ------------
@@ -23,7 +24,7 @@ the kit's holistic one (tnoimod 1).
 
 Command::
 
-    tools/blocksim benches/blocks/ka_pair_noise.sp tt
+    signoff sim signoff/visel.toml ka_pair_noise --corner tt
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +89,7 @@ Pseudo-resistor
 ---------------
 
 ``benches/blocks/ka_pseudores_noise.sp`` holds one pseudores cell at its operating point (out
-at 0.55 vdd, 1 uA sink on fol). A unit ac current with no dc part drives ``in``, so the ac run
+at 0.5 vdd, 1 uA sink on fol). A unit ac current with no dc part drives ``in``, so the ac run
 gives the impedance Z seen at ``in`` and the input-referred noise of ``.noise v(in)`` is the
 short-circuit noise current. With no dc current in the chain the channels are in equilibrium,
 and the known answer is 4kT Re(1/Z). Re(Y) rises from 1 Hz to 1 kHz because the gate and well
@@ -103,7 +104,7 @@ A lone pw2dn junction biased like n2, its anode on a source, checks the diode's 
 Command (the cell netlist first)::
 
     make build/cells/pseudores.spice
-    tools/blocksim benches/blocks/ka_pseudores_noise.sp tt
+    signoff sim signoff/visel.toml ka_pseudores_noise --corner tt
 
 .. list-table::
    :header-rows: 1
@@ -115,47 +116,48 @@ Command (the cell netlist first)::
      - Pass 2
      - Pass 3
    * - 1 Hz
-     - 0.336 pS
-     - 5.56e-33 A²/Hz
+     - 0.325 pS
+     - 5.38e-33 A²/Hz
      - -27.5 dB
-     - -12.9 dB
-     - +1.32 dB
+     - -21.9 dB
+     - +1.29 dB
    * - 10 Hz
-     - 0.406 pS
-     - 6.73e-33 A²/Hz
+     - 0.401 pS
+     - 6.65e-33 A²/Hz
      - -27.5 dB
-     - -15.5 dB
-     - +1.30 dB
+     - -24.2 dB
+     - +1.29 dB
    * - 100 Hz
+     - 0.503 pS
+     - 8.34e-33 A²/Hz
+     - -27.5 dB
+     - -28.0 dB
+     - +1.29 dB
+   * - 1 kHz
      - 0.506 pS
      - 8.38e-33 A²/Hz
      - -27.5 dB
-     - -20.9 dB
-     - +1.29 dB
-   * - 1 kHz
-     - 0.508 pS
-     - 8.42e-33 A²/Hz
-     - -27.5 dB
-     - -21.1 dB
+     - -28.1 dB
      - +1.29 dB
 
-Pass 1 is compared with its own Re(Y), which is wrong (3.29 pS at every frequency), because
-its operating point is wrong: ``in`` sits 396 mV below fol, and no warning is printed.
+Pass 1 is compared with its own Re(Y), which is wrong (3.28 pS at every frequency), because
+its operating point is wrong: ``in`` sits 374 mV below fol, and no warning is printed.
 
 What this shows:
 
 - The kit's holistic thermal noise model gives the nfet channel at zero drain bias about
-  30 dB less than 4kT Re(Y). In pass 2, with the wells' share taken out, the rest was 26.5 dB
-  (1 Hz) to 29.8 dB (1 kHz) low in the earlier run. The charge-based model comes within 1.3 dB.
+  30 dB less than 4kT Re(Y). Pass 2 reads 21.9 dB (1 Hz) to 28.1 dB (1 kHz) low, and most of
+  what it does show comes from the wells. The charge-based model comes within 1.3 dB.
 - The deep n-well diodes do make noise, but only once their rs is fixed. In pass 1 their share
-  of the output noise is below 1e-7. In pass 2 they give 87% to 97% of it.
-- The lone well shows exactly 2q|I| (0.0 dB, 5.15e-34 A²/Hz). Its 1.61 fA, however, is mostly
-  the gmin current (1e-15 S across 1.44 V), so at tt the wells' .noise figure is about ten times
-  their real shot noise.
+  of the output noise is below 1e-6. In pass 2 they give 85% (1 Hz) to 46% (1 kHz) of it.
+- The lone well shows exactly 2q|I| (0.0 dB, 5.41e-35 A²/Hz) for its 0.17 fA, which at gmin
+  1e-18 is the diode's own current. At gmin 1e-15 the same well carried 1.61 fA, mostly gmin
+  current, and its .noise figure was about ten times its real shot noise.
 
 The pseudo-resistor line of the budget is therefore taken from 4kT Re(Y), in the
 (kT/Cf)(2/pi)[atan(20 kHz/f_low) - atan(20 Hz/f_low)] form, with R from a block run. At ff_hot
-``benches/blocks/pseudores_op.sp`` gives R = 155 Gohm and 4.6 uV differential by that formula.
+``benches/blocks/pseudores_op.sp`` gives R = 143 Gohm and 4.8 uV differential by that formula
+(fast-settle switches open, schematic).
 If the channel reads 30 dB low at ff_hot as it does at tt (not run), .noise puts this line near
 0.15 uV, so the noise row's .noise figure misses most of it.
 
@@ -166,9 +168,11 @@ The kit's pw2dn model gives rs as 900e-12, which ngspice divides by the area in 
 10 um² well gets about 1e-10 ohm, or 1e10 S, on its node (a forward drop at 1 mA and 10 mA
 shows no series resistance at all). Against that conductance the
 solver cannot resolve microamps of current at the well node, and a teraohm node then lands
-anywhere. In ``pseudores_op.sp`` with the kit's rs, ``in`` settles at 0 V instead of 4.9 mV above
-fol, and the chain reads 1.05 Tohm instead of 3.05 Tohm at tt (54 Gohm instead of 155 Gohm at
-ff_hot). The same rounding drops the wells' capacitance and noise from the ac matrix.
+anywhere. In ``pseudores_op.sp`` with the kit's rs, ``in`` settled at 0 V instead of 4.9 mV above
+fol, and the chain read 1.05 Tohm instead of 3.05 Tohm at tt (54 Gohm instead of 155 Gohm at
+ff_hot), in a run at gmin 1e-15 before the fast-settle switches moved into the cell. The same
+rounding drops the wells' capacitance and noise from the ac matrix. With rs fixed, gmin 1e-18 and
+the cell as it is now, the bench gives ``in`` 0.48 mV above fol and 3.09 Tohm at tt.
 
 Every deck that holds a pseudores must therefore set rs with ``altermod`` before its first
 analysis, one line per well::
@@ -184,12 +188,13 @@ How the channel benches use this
 - Every channel deck restores the wells' rs (benches/kit_fixes.spice).
 - The noise deck puts the six chain devices of the two pseudores on tnoimod 0
   (benches/pseudores_noise.spice), since pass 3 above lands within 1.3 dB of 4kT Re(Y). In the
-  channel's noise run at tt the pseudores group then reads 2.0 uV of the 8.9 uV total, against
+  channel's noise run at tt the pseudores group then reads 2.1 uV of the 8.9 uV total, against
   0.08 uV with the kit's model (bench noise, schematic).
 - The input pair stays on the kit's model, so its white noise reads about 2.2 dB under 2qI in
   the noise row.
 
-The pseudo-resistor table above is from the cell as it is now, with its three fast-settle switches open
-(settle at vss). Before the switches moved into the cell the same bench gave -30.7 dB in pass 1 and
-+1.37 dB to +1.40 dB in pass 3. The text's other figures (pass 2's channel share, the lone well, the
-operating points) are from that earlier run and were not taken again.
+The pseudo-resistor table above is from the cell as it is now (lvt follower in the substrate, three
+fast-settle switches open with settle at vss) at gmin 1e-18. At gmin 1e-15, before the switches moved
+into the cell, the same bench gave -30.7 dB in pass 1, -12.9 dB to -21.1 dB in pass 2 (the gmin
+current's shot noise in the wells filled part of the gap) and +1.37 dB to +1.40 dB in pass 3. The
+input device's table is unchanged between the two runners.

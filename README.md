@@ -14,7 +14,7 @@ and loads carry only 1-k of it and add less noise.
             +-----+-------+--+----+--------+
             |    biasgen     |   startup   |---- fast-settle switches, vcm bypass, output pull-downs
             +--------+-------+-------------+
-                     | bias lines, vcm (0.55 vdd, filtered)
+                     | bias lines, vcm (0.5 vdd, filtered)
  sensor --+----------+----------------------------+
  (Cmain,  |     inp  |  +-------+   +--------+    |
   Cp)     +----------+--|  ota  |---|  cmfb  |    +---- outp --> SAR switch + 2 pF
@@ -25,27 +25,28 @@ and loads carry only 1-k of it and add less noise.
 
 ## Results
 
-Figures from one `signoff run signoff/visel.toml` on the schematic netlists (the xschem leaves with junction
-areas and estimated wire loads, no layout yet), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and
-ff_hot (1.98 V, 70 C, res and cap low), with 20 mismatch samples a corner for psrr and 5 at tt for startup_mm.
-Its verdict was SIGNOFF OPEN: every transistor row is met, and the rows of the Python model stand in
-signoff/pending because the model is not built yet. The noise row is an estimate from .noise, with the
-pseudo-resistors on the kit's charge-based noise model (doc/noise_checks.rst explains why). Rows gain and noise
-will judge the extracted core once it is drawn.
+Figures on the schematic netlists (the xschem leaves with junction areas and estimated wire loads, no layout
+yet), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low),
+with 20 mismatch samples a corner for psrr and 5 at tt for startup_mm. They come from `signoff sim` runs of each
+bench at each corner, made after the bias changes recorded in doc/crossings.rst. The last whole
+`signoff run signoff/visel.toml` predates those changes, and its verdict was SIGNOFF OPEN: every transistor row
+met, and the rows of the Python model in signoff/pending because the model is not built yet. The noise row is an
+estimate from .noise, with the pseudo-resistors on the kit's charge-based noise model (doc/noise_checks.rst
+explains why). Rows gain and noise will judge the extracted core once it is drawn.
 
 | Row | Limit | Worst | Where | Least to greatest | Status |
 |---|---|---|---|---|---|
-| gain | at least -1, at most 1 dB | -0.72032 dB | ss_cold | -0.72032 to 0.68418 | met on the schematic |
-| f_low | at most 5 Hz | 0.42043 Hz | ff_hot | 0.0013881 to 0.42043 | met on the schematic |
-| f_high | at least 40000 Hz | 2.66e+06 Hz | tt | 2.66e+06 to 2.6933e+06 | met on the schematic |
-| noise | at most 20 uV | 14.207 uV | ff_hot | 8.868 to 14.207 | met on the schematic |
-| thd | at most 0.1 % | 0.071652 % | ff_hot | 0.0091521 to 0.071652 | met on the schematic |
-| psrr | at least 40 dB | 56.946 dB | ss_cold sample 20 | 56.946 to 105.26 | met on the schematic |
-| supply | at most 250 uA | 144.19 uA | tt | 144.19 to 144.19 | met on the schematic |
-| main_typ | at least -1, at most 1 dB | -0.0060013 dB | tt | -0.0060013 to -0.0060013 | met on the schematic |
-| main | at least -1, at most 1 dB | -0.70805 dB | ss_cold | -0.70805 to 0.70786 | met on the schematic |
-| pm_main | at least 60 deg | 79.057 deg | tt | 79.057 to 79.413 | met on the schematic |
-| pm_cmfb | at least 45 deg | 65.059 deg | ff_hot | 65.059 to 67.325 | met on the schematic |
+| gain | at least -1, at most 1 dB | -0.718 dB | ss_cold | -0.718 to 0.68396 | met on the schematic |
+| f_low | at most 5 Hz | 0.36427 Hz | ff_hot | 0.0011755 to 0.36427 | met on the schematic |
+| f_high | at least 40000 Hz | 2.5656e+06 Hz | ss_cold | 2.5656e+06 to 2.7161e+06 | met on the schematic |
+| noise | at most 20 uV | 14.227 uV | ff_hot | 8.8927 to 14.227 | met on the schematic |
+| thd | at most 0.1 % | 0.018179 % | ss_cold | 0.0033118 to 0.018179 | met on the schematic |
+| psrr | at least 40 dB | 65.499 dB | ff_hot sample 6 | 65.499 to 109.86 | met on the schematic |
+| supply | at most 250 uA | 146.21 uA | tt | 146.21 to 146.21 | met on the schematic |
+| main_typ | at least -1, at most 1 dB | -0.0082137 dB | tt | -0.0082137 to -0.0082137 | met on the schematic |
+| main | at least -1, at most 1 dB | 0.71474 dB | ff_hot | -0.70586 to 0.71474 | met on the schematic |
+| pm_main | at least 60 deg | 78.406 deg | ss_cold | 78.406 to 78.711 | met on the schematic |
+| pm_cmfb | at least 45 deg | 64.89 deg | ff_hot | 64.89 to 66.554 | met on the schematic |
 | startup | at most 1000 us | 21.344 us | ss_cold | 16.344 to 21.344 | met on the schematic |
 | startup_mm | at most 1000 us | 16.344 us | tt sample 1 | 16.344 to 16.344 | met on the schematic |
 | dr_typ | at least 85 dB |  |  |  | not measured |
@@ -53,11 +54,17 @@ will judge the extracted core once it is drawn.
 | dr_worst | at least 85 dB |  |  |  | not measured (stretch) |
 | out_1pct | at least 0.6 V |  |  |  | not measured (stretch) |
 | k_gain | no limit |  |  |  | not measured (stretch) |
-| dc_inputs | at most 10 mV | 8.2779 mV | ff_hot | 0.36454 to 8.2779 | met on the schematic |
-| headroom | at least 50 mV | 98.345 mV | ss_cold | 98.345 to 151.27 | met on the schematic |
+| dc_inputs | at most 10 mV | 8.279 mV | ff_hot | 0.46252 to 8.279 | met on the schematic |
+| headroom | at least 50 mV | 64.497 mV | ss_cold | 64.497 to 111.19 | met on the schematic |
 
-At tt the OTA input devices carry 49.5 uA each, the bleed sinks 39.5 uA, and the fold diodes, mirrors, cascodes
-and loads 9.9 uA, so k is 0.80 (bench noise, schematic). The channel draws 144 uA enabled and idle and 1.8 uA from
+Row headroom is the least saturation margin of every stack at the SAR samples of the full-scale tone (bench
+main). Before the bias changes it was the margin at DC. With the fast-settle switches held closed, as while the
+channel settles, the differential loop keeps 66.8 deg to 69.3 deg and the common-mode loop 63.3 deg to 64.7 deg
+(bench stability with `--at settle_phase=1`, schematic). The crossings of the specification's ranges are run
+outside CI and recorded in doc/crossings.rst.
+
+At tt the OTA input devices carry 49.4 uA each, the bleed sinks 39.4 uA, and the fold diodes, mirrors, cascodes
+and loads 9.9 uA, so k is 0.80 (bench noise, schematic). The channel draws 146 uA enabled and idle and 1.8 uA from
 the supply in power-down, a figure that includes the bench's reference source and the 0.23 uA vcm divider
 (bench supply, tt, schematic).
 
@@ -78,8 +85,10 @@ On a fresh machine with the kit under $PDK_ROOT, xschem, ngspice and signoff:
 |---|---|
 | the channel at tt, every bench, results printed | `make typical` |
 | the tests (installs numpy, scipy and pytest, then runs `make check`) | `bash .ci/run` |
-| outside CI: 10 ms supply ramp, enable 100 us after it | `make ramp` |
+| outside CI: 10 ms supply ramp, enable 100 us after it, at tt, ss_cold and ff_hot | `make ramp` |
+| outside CI: each block's shortest bench at the specification's crossings | `make crossings` |
 | outside CI: known-answer noise benches | `make known-answers` |
+| outside CI: one block bench at one corner | `signoff sim signoff/visel.toml pseudores_op --corner ff_hot` |
 
 The test command is `make check`: the pytest known-answer tests of the measurement code, then
 `signoff run signoff/visel.toml`. signoff is a tool this project needs and does not contain. Its last line is
@@ -93,9 +102,9 @@ at 30 minutes), of which `signoff run` took about 145 s.
 |---|---|
 | cells/ | xschem leaf cells: ota, cmfb, pseudores, startup, biasgen, trim |
 | spice/ | hand-written SPICE above the leaves: core (ota with cmfb) and the channel top visel with Cf and wire loads |
-| benches/ | ngspice testbenches judged by signoff, and block testbenches in benches/blocks |
+| benches/ | ngspice testbenches judged by signoff, and block testbenches in benches/blocks that no row reads |
 | visel/ | measurement code (raw reader, SAR samples, THD, settling, noise groups) |
 | tests/ | known-answer tests of the measurement code; inputs written here are in tests/cases |
-| signoff/ | configuration, the locked limits and the pending list |
+| signoff/ | configuration, the locked limits, the pending list, and the crossing corners outside CI |
 | doc/ | design notes, design review, failures, noise checks |
-| tools/ | block testbench runner and the schematic writer of ota, cmfb and biasgen |
+| tools/ | the schematic writer of the six leaf cells |
