@@ -220,8 +220,9 @@ Cases from the second reading of the plan
      - risks startup
      - enable must stay low until vdd has been in range and steady for 100 us, and enable tied to vdd is not
        supported. The vcm divider stays on in power-down, so vcm is settled when the bypass opens.
-     - bench ramp (make ramp, outside CI): at tt the channel settles 16.3 us after enable, at a common mode of
-       0.989 V (schematic). Not run at ss_cold or ff_hot.
+     - bench ramp (make ramp, outside CI): the channel settles 16.3 us after enable at tt (common mode
+       0.899 V), 21.3 us at ss_cold (0.806 V) and 16.3 us at ff_hot (0.990 V), on the schematic with the bias
+       of doc/crossings.rst
    * - C3
      - settle_us compared the common mode with its own final value, so a channel stuck high or a frozen vcm
        passed.

@@ -101,7 +101,6 @@ meas ac f_low_hz when gain_db=edge rise=1
 meas ac peak_db max gain_db
 
 * LOOP GAINS, SAR SWITCH CLOSED THEN OPEN
-alter vstim acmag=0
 foreach sw 1 0
   alterparam sar_on = $sw
   reset

@@ -15,8 +15,8 @@ Vdelay delay_supply 0 {vdd}
 Bdelay delay_supply idelay I=0.2u*v(bias_on)*min(1, max(0, ({vdd}-v(idelay))/0.1))
 
 * PSEUDO-RESISTORS
-* Each chain, with its fast-settle switches, follows a 0.99 V output stand-in, and 1 uA sinks stand in for biasgen.
-Vfollow follow 0 0.99
+* Each chain, with its fast-settle switches, follows a 0.9 V output stand-in, and 1 uA sinks stand in for biasgen.
+Vfollow follow 0 0.9
 xresp vdd vss follow folp inn_node settle pseudores
 xresn vdd vss follow foln inp_node settle pseudores
 Isinkp folp 0 1u
@@ -28,7 +28,7 @@ Vleak_inn inn_node inn 0
 Vleak_inp inp_node inp 0
 
 * VCM STAND-INS
-Vdivider divider 0 0.99
+Vdivider divider 0 0.9
 Rdivider divider vcm_div 2Meg
 * biasgen's pseudo-resistor filter, which alone holds vcm once the bypass opens
 Rfilter vcm_div vcm_node 60T
