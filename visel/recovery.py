@@ -36,14 +36,14 @@ def figures_of(before, afters):
     if not afters:
         raise measure.MeasureError("no window after the event")
     rate, tone = sampled.SAMPLE_RATE, sampled.TONE
-    gain_before, thd_before, _ = measure.gain_and_thd(before["differential"], before["stimulus"], rate, tone)
+    gain_before, thd_before, _, _ = measure.gain_and_thd(before["differential"], before["stimulus"], rate, tone)
     level = tone_level(before["stimulus"])
     worst = {"cm_error_mv": 0.0, "offset_mv": 0.0, "gain_change_db": 0.0, "thd_pct": 0.0}
     for after in afters:
         if abs(tone_level(after["stimulus"]) / level - 1) > STIMULUS_MATCH:
             raise measure.MeasureError("the stimulus after the event is not the tone of before it, so a window "
                                        "overlaps the event")
-        gain, thd, _ = measure.gain_and_thd(after["differential"], after["stimulus"], rate, tone)
+        gain, thd, _, _ = measure.gain_and_thd(after["differential"], after["stimulus"], rate, tone)
         figures = {"cm_error_mv": 1e3 * float(np.max(np.abs(after["common"] - 0.55 * after["vdd"]))),
                    "offset_mv": 1e3 * abs(float(after["differential"].mean())),
                    "gain_change_db": abs(gain - gain_before), "thd_pct": thd}
