@@ -404,15 +404,71 @@ The review found the overload detector's margins sound (the stack opens with a f
 its normal level and carries 12 times its pull-up at the normal level), and a SAR kick starves a fold node for
 under 0.2 us, which the 2 us filter rejects.
 
-Bias changes after the crossing runs
-------------------------------------
+Sixth review: bias changes after the crossing runs
+--------------------------------------------------
 
 The headroom under the full-scale tone and the crossings led to the changes below (doc/failures.rst,
-doc/crossings.rst). They move the operating point of every block. They have not been through the design review,
-so they stand in signoff/pending until they have.
+doc/crossings.rst). They move the operating point of every block. This review came after the changes had been
+built and run, not before, so its findings were worked against a design that already stood.
 
 - Output common mode at 0.5 vdd, from the divider's tap moved by one unit (it was 0.55 vdd, cases 1 and 14).
 - Followers as nfet_01v8_lvt 8/2 in the substrate, bulk on vss, with a gain of 0.85 (case R9 had the bulk on the
   source).
 - Follower sinks of 16/4 at 1 uA from their own 2 uA diode, with its own power-down pull.
 - pfet cascode bias 0.48 V below vdd and nfet cascode bias 0.46 V above vss (0.5 V and 0.53 V before).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The recovery rows were first worded against 0.55 vdd, which the new nominal of 0.5 vdd misses by 81 mV
+       to 99 mV before any event.
+     - blocks the recovery rows
+     - The recovery figures, the start-up check and the ports table hold the output common mode within 50 mV
+       of its nominal, 0.5 vdd.
+     - tests/test_recovery.py; rows of the event benches; rows startup, startup_mm
+   * - B2
+     - A restart while the tone plays stores the tone's value at release on Cf (case V1), up to 354 mV, and
+       offsets over about 130 mV use up the 64.5 mV stack margin at ss_cold, so THD fails and the channel
+       restarts again.
+     - blocks the offset rows
+     - As case V1: a vcm trip never resets Cf. The offset rows that still fail stay listed with their figures.
+     - rows of benches overload, pressure and clip
+   * - B3
+     - The off bypass's junction leaks about 72 fA into vcm at ff_hot. In DC, vcm settles 0.30 V below
+       vcm_div (model check), and in operation it drifts 14 mV/s, out of the window about 2.4 s after a
+       restart.
+     - risks main, thd, the small-signal operating points
+     - As case V2: no reverse-biased junction on vcm, and a DC row for vcm against vcm_div.
+     - own row of bench op
+   * - B4
+     - The bench clamp 0.2 V above 0.5 vdd does not remove the second stable state at ss_cold. With 10 uA from
+       the loads the clamp holds the output at about 1.28 V, and the pair then carries 1.4 uA against a 40 uA
+       bleed (model check), which is still a DC solution.
+     - risks ac, noise, psrr, stability
+     - Not changed. A run that lands there stops with an error (the in-band check of bench noise, the signal
+       check of bench psrr, the loop-gain check of bench stability, the common-mode check of bench op), so it
+       fails instead of passing. None of the recorded runs landed there.
+     - the guards named in the fix
+   * - B5
+     - The lvt follower shifts 0.53 V at ss_cold, so the input common mode rises to 0.28 V and the tail's
+       room runs out near 480 mV rms of output at ss_cold (440 mV rms with res and cap low), where the channel
+       can enter its second stable state below clipping.
+     - minor, stretch row out_1pct
+     - The overload detector restarts the channel from that state. The stretch row out_1pct is not met while
+       the tail limits the swing.
+     - rows of bench clip at ss_cold; stretch row out_1pct (model pending)
+   * - B6
+     - The vcm bypass (0.42/1) is 297 kohm at ss_cold, so 19.4 us of closure leaves 38 mV of a 0.18 V error,
+       above a window of 27 mV. At a 0.5 tap the window trips for a supply step over about 60 mV. The event
+       benches add about 21 CPU-min.
+     - minor
+     - As cases V3 and V4: a wider body-tied bypass that stays closed until vcm is inside the window. The CI
+       time is measured and stated in the README.
+     - rows of bench supply_step; CI time in the README

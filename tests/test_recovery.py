@@ -43,7 +43,7 @@ def event_record(folder, gain_after=1.0, offset_after=0.0, cm_after=0.0, third_a
         third = segment(time, start, stop, values["third"], third)
         supply = segment(time, start, stop, values["supply"], supply)
     differential = gain * PEAK * (np.sin(x) + third * np.sin(3 * x)) + offset
-    common = 0.55 * supply + cm
+    common = 0.5 * supply + cm
     write_binary_raw(folder / "event.raw", "Transient Analysis",
                      {"time": time, "v(csarp)": common + differential / 2, "v(csarn)": common - differential / 2,
                       "v(track)": sar_clock(time), "v(stim)": stimulus, "v(vdd)": supply})

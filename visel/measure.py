@@ -9,6 +9,9 @@ class MeasureError(ValueError):
     pass
 
 
+COMMON_MODE = 0.5           # nominal output common mode, as a share of vdd
+
+
 # SAR SAMPLES
 def falling_edges(time, clock, threshold):
     """Times at which the clock crosses the threshold going down, by linear interpolation."""
@@ -126,7 +129,7 @@ def settle_time(time, common, differential, start, common_tolerance, differentia
     return max(settled - start, 0.0), final
 
 
-def check_common_mode(final, supply, ratio=0.5, tolerance=0.05):
+def check_common_mode(final, supply, ratio=COMMON_MODE, tolerance=0.05):
     """The settled output common mode must sit near ratio times the supply, which the waveform itself can't tell."""
     target = ratio * supply
     if abs(final - target) > tolerance:

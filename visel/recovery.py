@@ -44,7 +44,7 @@ def figures_of(before, afters):
             raise measure.MeasureError("the stimulus after the event is not the tone of before it, so a window "
                                        "overlaps the event")
         gain, thd, _, _ = measure.gain_and_thd(after["differential"], after["stimulus"], rate, tone)
-        figures = {"cm_error_mv": 1e3 * float(np.max(np.abs(after["common"] - 0.55 * after["vdd"]))),
+        figures = {"cm_error_mv": 1e3 * float(np.max(np.abs(after["common"] - measure.COMMON_MODE * after["vdd"]))),
                    "offset_mv": 1e3 * abs(float(after["differential"].mean())),
                    "gain_change_db": abs(gain - gain_before), "thd_pct": thd}
         worst = {name: max(value, figures[name]) for name, value in worst.items()}
