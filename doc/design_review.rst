@@ -472,3 +472,13 @@ built and run, not before, so its findings were worked against a design that alr
      - As cases V3 and V4: a wider body-tied bypass that stays closed until vcm is inside the window. The CI
        time is measured and stated in the README.
      - rows of bench supply_step; CI time in the README
+
+Planted faults
+--------------
+
+The circuit fault tests/faults/well_on_input.patch ties the first chain device's p-well to the input instead of
+the follower node. Row dc_inputs catches it only at ff_hot, and only by 1 mV: 11.0 mV against the 10 mV limit,
+where the healthy channel reads 8.28 mV (signoff run of signoff/visel.toml, extracted core, schematic frame).
+The catch is thin, so a small change of the well areas or of the chain could hide this fault. The layout fault
+tests/faults/pcas_well_merged.patch, which merges each pfet cascode's well with the load's, shorts nets and is
+caught by LVS outright (signoff run of signoff/core.toml).
