@@ -1,6 +1,6 @@
 * Bench fixture: sensor model, pin drivers, SAR load. A deck includes it first and then overrides these defaults.
 .param stim_ac=0 stim_peak=0 stim_hz=1k stim_delay=0
-.param event_step=0 burst_peak=0 t_event=1 burst_length=0
+.param event_step=0 burst_peak=0 t_event=1 burst_length=0 ramp_peak=0 ramp_length=1
 .param iref=2u en_start=0 t_disable=1u t_enable=10u en_edge=10n
 .param trim4=1 trim3=0 trim2=0 trim1=0 trim0=0
 .param t_sar=0 sar_track=1
@@ -11,10 +11,12 @@ cmain stim sensor 2.5p
 cpar sensor 0 0.83p
 
 * EVENTS
-* In series with the tone: a pressure step of event_step with a 1 us edge at t_event, and a burst that adds
-* burst_peak of the same tone, in phase, for burst_length from t_event. Both are off by default.
+* In series with the tone: a pressure step of event_step with a 1 us edge at t_event, a burst that adds
+* burst_peak of the same tone, in phase, for burst_length from t_event, and a ramp that adds the same tone
+* growing from 0 to ramp_peak over ramp_length from t_event. All are off by default.
 bevent stimevent 0 v = {event_step} * min(max((time - {t_event}) / 1u, 0), 1)
 + + (time >= {t_event} && time < {t_event + burst_length} ? {burst_peak} * sin(2 * pi * {stim_hz} * (time - {stim_delay})) : 0)
++ + (time >= {t_event} && time < {t_event + ramp_length} ? {ramp_peak} * (time - {t_event}) / {ramp_length} * sin(2 * pi * {stim_hz} * (time - {stim_delay})) : 0)
 
 * REFERENCE CURRENT
 * A 2 uA source with 100 Mohm and 1 pF of its own, pushing into the pin.

@@ -23,6 +23,25 @@ if abs(vcm_out - 0.55 * v(vdd)) > 0.05
 end
 print v(sensor) v(xdut.inn) v(xdut.xframe.folp) v(xdut.xframe.foln) vcm_out input_offset_mv
 
+* filtered vcm against its divider tap
+let vcm_offset_mv = 1e3 * abs(v(xdut.vcm) - v(xdut.xframe.vcm_div))
+print v(xdut.vcm) v(xdut.xframe.vcm_div) vcm_offset_mv
+
+* supervisor at rest: restart latch reset, delay full, bypass open
+let restart_v = v(xdut.xframe.xstart.restart)
+let bypass_v = v(xdut.xframe.xstart.bypass)
+let idelay_v = v(xdut.xframe.idelay)
+print restart_v bypass_v idelay_v
+if restart_v > 0.5 * v(vdd)
+  echo "Error: the restart latch is set in DC"
+end
+if bypass_v > 0.5 * v(vdd)
+  echo "Error: the vcm bypass is closed in DC"
+end
+if idelay_v < 0.9 * v(vdd)
+  echo "Error: the start-up delay is not full in DC"
+end
+
 * stacks: tail, pair, output bottom and top, cmfb tail, follower sink
 let hr_tail_mv = 1e3 * (abs(@m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8[vdsat]))
 let hr_pair_mv = 1e3 * (abs(@m.xdut.xcore.xota.xminp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xota.xminp.msky130_fd_pr__pfet_01v8[vdsat]))

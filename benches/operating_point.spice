@@ -7,3 +7,7 @@ vsteer steer 0 {0.55 * vdd}
 rsteerp outp steer 1k
 rsteern outn steer 1k
 .nodeset v(outp)={0.55 * vdd} v(outn)={0.55 * vdd}
+* Supervisor at rest. vcm hangs on its teraohm filter alone in DC, and the restart latch has a second state
+* that only the delay rules out, so without this first guess the solver falls back on gmin stepping.
+.nodeset v(xdut.vcm)={0.55 * vdd} v(xdut.xframe.idelay)={vdd} v(xdut.xframe.xstart.recent_b)={vdd}
++ v(xdut.xframe.xstart.restart)=0

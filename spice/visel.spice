@@ -23,7 +23,7 @@ xtrim vdd vss inn trim4 trim3 trim2 trim1 trim0 trim
 
 * BIAS AND START-UP
 xbias vdd vss iref en vcm_div vcm idelay fold_ok folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
-xstart vdd vss en idelay settle vcm_div vcm outp outn startup
+xstart vdd vss en idelay settle vcm_div vcm outp outn fold_ok vb_tail vb_cmtail startup
 
 * WIRE LOADS
 cwireinp inp vss 15f

@@ -201,6 +201,7 @@ def biasgen():
     s.pfet('MENP', 1, 0.15, 1, 'en_b', 'en', 'vdd', 'vdd', 'enable inverter')
     s.nfet('MENN', 0.5, 0.15, 1, 'en_b', 'en', 'vss', 'vss', 'enable inverter')
     s.nfet('MREFSW', 2, 0.15, 1, 'iref', 'en', 'vb_cmtail', 'vss', 'blocks iref when off')
+    s.nfet('MREFOFF', 2, 0.15, 1, 'iref', 'en_b', 'vss', 'vss', 'takes iref when off, pin near vss')
     s.nfet('MREF', 8, 4, 4, 'vb_cmtail', 'vb_cmtail', 'vss', 'vss', 'iref diode, 2 um fingers')
     s.nfet('MSINKP', 4, 4, 2, 'isink_folp', 'vb_cmtail', 'vss', 'vss', 'follower sink, 1 uA')
     s.nfet('MSINKN', 4, 4, 2, 'isink_foln', 'vb_cmtail', 'vss', 'vss', 'follower sink, 1 uA')
@@ -252,12 +253,13 @@ def biasgen():
     s.newrow()
     s.pfet('MPRA', 0.42, 4, 1, 'prmid', 'prmid', 'vcm_div', 'vcm_div', 'pseudo-resistor, 60 Tohm at tt')
     s.pfet('MPRB', 0.42, 4, 1, 'prmid', 'prmid', 'vcm', 'vcm_div', 'well on vcm_div, no junction on vcm')
-    s.cap('CVCM', 50, 50, 'vcm', 'vss', 'vcm pole below 1 Hz')
+    s.cap('CVCM', 31.6, 31.6, 'vcm', 'vss', '2 pF, vcm pole below 1 Hz')
     s.write(CELLS + '/biasgen.sch')
 
 
 def startup():
-    s = Sheet(['vdd', 'vss', 'en', 'idelay', 'settle', 'vcm_div', 'vcm', 'outp', 'outn'])
+    s = Sheet(['vdd', 'vss', 'en', 'idelay', 'settle', 'vcm_div', 'vcm', 'outp', 'outn', 'fold_ok',
+               'vb_tail', 'vb_cmtail'])
 
     # enable buffer
     s.nfet('MENN1', 0.42, 0.5, 1, 'en_b', 'en', 'vss', 'vss', 'enable buffer, L=0.5 for leakage')
@@ -265,6 +267,7 @@ def startup():
     s.nfet('MENN2', 0.42, 0.5, 1, 'en_buf', 'en_b', 'vss', 'vss', 'enable buffer, L=0.5 for leakage')
     s.pfet('MENP2', 0.42, 0.5, 1, 'en_buf', 'en_b', 'vdd', 'vdd', 'enable buffer, L=0.5 for leakage')
     s.nfet('MRESET', 0.42, 1, 1, 'idelay', 'en_b', 'vss', 'vss', 'ramp reset, long for leakage')
+    s.nfet('MRESTART', 1, 0.15, 1, 'idelay', 'restart', 'vss', 'vss', 'empties 3.4 pF in about 20 ns')
     s.cap('CDELAY', 41, 41, 'idelay', 'vss', '0.2 uA to 1.14 V in 20 us')
     s.newrow()
 
@@ -292,8 +295,153 @@ def startup():
     s.nfet('MSETN2', 0.42, 0.5, 1, 'settle_mid', 'en_buf', 'vss', 'vss', 'settle nand, L=0.5 for leakage')
     s.newrow()
 
-    # vcm bypass, in its own p-well; the fast-settle switches sit in pseudores
-    s.nfet('MBYPASS', 0.42, 1, 1, 'vcm', 'settle', 'vcm_div', 'vcm_div', 'small, zero-bias junction on vcm')
+    # overload filter
+    # Both ramps of the filter node are current-limited, and the release current is twice the attack current,
+    # so short trips such as the SAR kick every 5 us never add up to a restart.
+    s.pfet('MFILTP1', 1, 4, 1, 'filt_p', 'vb_tail', 'vdd', 'vdd', 'release, 0.2 uA')
+    s.pfet('MFILTP2', 0.42, 0.5, 1, 'filt', 'fold_ok', 'filt_p', 'vdd', 'release switch')
+    s.nfet('MFILTN2', 0.42, 0.5, 1, 'filt', 'fold_ok', 'filt_n', 'vss', 'attack switch')
+    s.nfet('MFILTN1', 0.42, 4, 1, 'filt_n', 'vb_cmtail', 'vss', 'vss', 'attack, 0.1 uA')
+    s.pfet('MFILTOFF', 0.42, 0.5, 1, 'filt', 'en_buf', 'vdd', 'vdd', 'off pull, no trip at enable')
+    s.cap('CFILT', 10.5, 10.5, 'filt', 'vss', 'about 2 us to trip')
+    s.newrow()
+
+    # stuck-output detector
+    # A hard clip can leave one output near vss with the loop still closed (the input beyond the far rail keeps
+    # its pair device in triode, so both fold nodes carry current). The stack opens when either output falls
+    # under about 0.5 V. Its filter attacks over about 300 us and releases at once, so a tone that clips at its
+    # peaks (under 300 us a half period at 1 kHz) does not act, while an output held low does.
+    s.pfet('MLOWP', 0.42, 8, 1, 'low_out', 'vb_tail', 'vdd', 'vdd', 'pull-up, 40 nA')
+    s.nfet('MLOWN1', 0.42, 1, 1, 'low_out', 'outp', 'low_mid', 'vss', 'off when outp is low')
+    s.nfet('MLOWN2', 0.42, 1, 1, 'low_mid', 'outn', 'vss', 'vss', 'off when outn is low')
+    s.nfet('MLOWOFF', 0.42, 0.5, 1, 'low_out', 'en_b', 'vss', 'vss', 'off pull')
+    s.nfet('MLOWBN', 0.42, 1, 1, 'low_out_b', 'low_out', 'vss', 'vss', 'long, limits crowbar')
+    s.pfet('MLOWBP', 0.42, 1, 1, 'low_out_b', 'low_out', 'vdd', 'vdd', 'long, limits crowbar')
+    s.newrow()
+    for i in range(6):
+        s.pfet('MSTUCKP%d' % (i + 1), 0.42, 20, 1, 'stuck_p%d' % (i + 1), 'vb_tail',
+               'vdd' if i == 0 else 'stuck_p%d' % i, 'vdd', 'attack, about 7 nA for the stack')
+    s.pfet('MSTUCKSW', 0.42, 0.5, 1, 'stuck', 'low_out_b', 'stuck_p6', 'vdd', 'attack switch')
+    s.nfet('MSTUCKN', 0.42, 0.5, 1, 'stuck', 'low_out_b', 'vss', 'vss', 'fast release')
+    s.nfet('MSTUCKOFF', 0.42, 0.5, 1, 'stuck', 'en_b', 'vss', 'vss', 'off pull')
+    s.cap('CSTUCK', 50, 50, 'stuck', 'vss', '5 pF')
+    s.newrow()
+    s.nfet('MSTUCKBN', 0.42, 1, 1, 'stuck_b', 'stuck', 'vss', 'vss', 'long, limits crowbar on the slow ramp')
+    s.pfet('MSTUCKBP', 0.42, 1, 1, 'stuck_b', 'stuck', 'vdd', 'vdd', 'long, limits crowbar on the slow ramp')
+    s.newrow()
+
+    # alarm = fold filter tripped OR output stuck low
+    s.pfet('MALARMP1', 0.42, 1, 1, 'alarm', 'filt', 'vdd', 'vdd', 'alarm nand, long for the slow ramp')
+    s.pfet('MALARMP2', 0.42, 1, 1, 'alarm', 'stuck_b', 'vdd', 'vdd', 'alarm nand')
+    s.nfet('MALARMN1', 0.42, 1, 1, 'alarm', 'filt', 'alarm_mid', 'vss', 'alarm nand, long for the slow ramp')
+    s.nfet('MALARMN2', 0.42, 1, 1, 'alarm_mid', 'stuck_b', 'vss', 'vss', 'alarm nand')
+    s.newrow()
+
+    # restart request
+    # Only the first 0.1 us after (alarm AND late AND enable) becomes true sets the latch. In DC the pulse is
+    # absent, so the operating point has no path from the fold detector into the delay.
+    s.pfet('MASKP1', 0.42, 0.5, 1, 'ask_b', 'alarm', 'vdd', 'vdd', 'request nand')
+    s.pfet('MASKP2', 0.42, 0.5, 1, 'ask_b', 'late', 'vdd', 'vdd', 'request nand')
+    s.pfet('MASKP3', 0.42, 0.5, 1, 'ask_b', 'en_buf', 'vdd', 'vdd', 'request nand')
+    s.nfet('MASKN1', 0.42, 0.5, 1, 'ask_b', 'alarm', 'ask_mid1', 'vss', 'request nand')
+    s.nfet('MASKN2', 0.42, 0.5, 1, 'ask_mid1', 'late', 'ask_mid2', 'vss', 'request nand')
+    s.nfet('MASKN3', 0.42, 0.5, 1, 'ask_mid2', 'en_buf', 'vss', 'vss', 'request nand')
+    s.newrow()
+    s.pfet('MASKDP', 0.42, 20, 1, 'ask_late', 'ask_b', 'vdd', 'vdd', 'weak pull-up, sets the pulse')
+    s.nfet('MASKDN', 0.42, 0.5, 1, 'ask_late', 'ask_b', 'vss', 'vss', 'fast re-arm')
+    s.cap('CASK', 5, 5, 'ask_late', 'vss', '50 fF')
+    s.pfet('MPULSEP1', 0.42, 0.5, 1, 'set_mid', 'ask_b', 'vdd', 'vdd', 'pulse nor')
+    s.pfet('MPULSEP2', 0.42, 0.5, 1, 'set', 'ask_late', 'set_mid', 'vdd', 'pulse nor')
+    s.nfet('MPULSEN1', 0.42, 0.5, 1, 'set', 'ask_b', 'vss', 'vss', 'pulse nor')
+    s.nfet('MPULSEN2', 0.42, 0.5, 1, 'set', 'ask_late', 'vss', 'vss', 'pulse nor')
+    s.nfet('MSETBN', 0.42, 0.5, 1, 'set_b', 'set', 'vss', 'vss', 'set inverter')
+    s.pfet('MSETBP', 0.42, 0.5, 1, 'set_b', 'set', 'vdd', 'vdd', 'set inverter')
+    s.newrow()
+
+    # restart latch
+    s.pfet('MLATCHP1', 0.42, 0.5, 1, 'restart', 'set_b', 'vdd', 'vdd', 'latch nand')
+    s.pfet('MLATCHP2', 0.42, 0.5, 1, 'restart', 'latch_b', 'vdd', 'vdd', 'latch nand')
+    s.nfet('MLATCHN1', 0.42, 0.5, 1, 'restart', 'set_b', 'latch_mid', 'vss', 'latch nand')
+    s.nfet('MLATCHN2', 0.42, 0.5, 1, 'latch_mid', 'latch_b', 'vss', 'vss', 'latch nand')
+    s.newrow()
+    s.pfet('MLATCHBP1', 0.42, 0.5, 1, 'latch_b', 'en_buf', 'vdd', 'vdd', 'reset nand, enable low')
+    s.pfet('MLATCHBP2', 0.42, 0.5, 1, 'latch_b', 'rearm', 'vdd', 'vdd', 'reset nand, ramp emptied')
+    s.pfet('MLATCHBP3', 0.42, 0.5, 1, 'latch_b', 'restart', 'vdd', 'vdd', 'reset nand')
+    s.nfet('MLATCHBN1', 0.42, 0.5, 1, 'latch_b', 'en_buf', 'latch_mid1', 'vss', 'reset nand')
+    s.nfet('MLATCHBN2', 0.42, 0.5, 1, 'latch_mid1', 'rearm', 'latch_mid2', 'vss', 'reset nand')
+    s.nfet('MLATCHBN3', 0.42, 0.5, 1, 'latch_mid2', 'restart', 'vss', 'vss', 'reset nand')
+    s.newrow()
+
+    # reset delay
+    # rearm falls about 0.1 us after early, so the latch holds the discharge until the ramp is near 0 V.
+    s.pfet('MREARMP', 0.42, 20, 1, 'rearm_b', 'early', 'vdd', 'vdd', 'weak pull-up, sets the delay')
+    s.nfet('MREARMN', 0.42, 0.5, 1, 'rearm_b', 'early', 'vss', 'vss', 'fast re-arm')
+    s.cap('CREARM', 5, 5, 'rearm_b', 'vss', '50 fF')
+    s.nfet('MREARMN2', 0.42, 1, 1, 'rearm', 'rearm_b', 'vss', 'vss', 'long, limits crowbar')
+    s.pfet('MREARMP2', 0.42, 1, 1, 'rearm', 'rearm_b', 'vdd', 'vdd', 'long, limits crowbar')
+    s.newrow()
+
+    # vcm window comparator
+    # Each pair has a 1:1.7 width ratio, so it flips about 22 mV from balance. Its output node goes low when
+    # vcm leaves the window on its side.
+    for side, narrow, wide in [('A', 'vcm_div', 'vcm'), ('B', 'vcm', 'vcm_div')]:
+        tag = side.lower()
+        s.nfet('MW%sTAIL' % side, 2, 4, 1, 'w%s_s' % tag, 'vb_cmtail', 'vss', 'vss', 'tail, 0.5 uA')
+        s.nfet('MW%s1' % side, 8, 2, 1, 'w%s_out' % tag, narrow, 'w%s_s' % tag, 'vss', 'weak inversion, 1x')
+        s.nfet('MW%s2' % side, 13.6, 2, 1, 'w%s_diode' % tag, wide, 'w%s_s' % tag, 'vss', 'weak inversion, 1.7x')
+        s.pfet('MW%sP2' % side, 2, 2, 1, 'w%s_diode' % tag, 'w%s_diode' % tag, 'vdd', 'vdd', 'mirror diode')
+        s.pfet('MW%sP1' % side, 2, 2, 1, 'w%s_out' % tag, 'w%s_diode' % tag, 'vdd', 'vdd', 'mirror output')
+        s.pfet('MW%sOFF' % side, 0.42, 0.5, 1, 'w%s_out' % tag, 'en_buf', 'vdd', 'vdd', 'off pull')
+        s.pfet('MW%sOR' % side, 0.42, 0.5, 1, 'outside', 'w%s_out' % tag, 'vdd', 'vdd', 'wired or')
+        s.newrow()
+    s.nfet('MOUTSIDE', 1, 4, 1, 'outside', 'vb_cmtail', 'vss', 'vss', 'or load, 0.25 uA')
+    s.nfet('MOUTSIDEOFF', 0.42, 0.5, 1, 'outside', 'en_b', 'vss', 'vss', 'off pull')
+    s.newrow()
+
+    # vcm stretch
+    # The comparator sees vcm against vcm_div, which the bypass ties together, so it releases as soon as the
+    # bypass closes. Each time vcm leaves the window, a 0.1 us kick therefore closes the bypass for about 4 us,
+    # several time constants of the fast divider into the vcm filter capacitor. If vcm is still outside when
+    # the bypass opens, the comparator flips again and kicks again. The kick is absent in DC.
+    s.nfet('MOUTN', 0.42, 1, 1, 'out_b', 'outside', 'vss', 'vss', 'long, limits crowbar')
+    s.pfet('MOUTP', 0.42, 1, 1, 'out_b', 'outside', 'vdd', 'vdd', 'long, limits crowbar')
+    s.pfet('MOUTDP', 0.42, 20, 1, 'out_late', 'out_b', 'vdd', 'vdd', 'weak pull-up, sets the kick')
+    s.nfet('MOUTDN', 0.42, 0.5, 1, 'out_late', 'out_b', 'vss', 'vss', 'fast re-arm')
+    s.cap('COUT', 5, 5, 'out_late', 'vss', '50 fF')
+    s.newrow()
+    s.pfet('MKICKP1', 0.42, 0.5, 1, 'kick_mid', 'out_b', 'vdd', 'vdd', 'kick nor')
+    s.pfet('MKICKP2', 0.42, 0.5, 1, 'kick', 'out_late', 'kick_mid', 'vdd', 'kick nor')
+    s.nfet('MKICKN1', 0.42, 0.5, 1, 'kick', 'out_b', 'vss', 'vss', 'kick nor')
+    s.nfet('MKICKN2', 0.42, 0.5, 1, 'kick', 'out_late', 'vss', 'vss', 'kick nor')
+    s.newrow()
+    s.pfet('MSTRETCHP', 1, 4, 1, 'recent_b', 'vb_tail', 'vdd', 'vdd', 'slow release, 0.2 uA')
+    s.nfet('MSTRETCHN', 1, 0.15, 1, 'recent_b', 'kick', 'vss', 'vss', 'empties 1 pF within the kick')
+    s.pfet('MSTRETCHOFF', 0.42, 0.5, 1, 'recent_b', 'en_buf', 'vdd', 'vdd', 'off pull')
+    s.cap('CSTRETCH', 22, 22, 'recent_b', 'vss', '1 pF')
+    s.newrow()
+    s.nfet('MSETTLEBN', 0.42, 0.5, 1, 'settle_b', 'settle', 'vss', 'vss', 'settle inverter')
+    s.pfet('MSETTLEBP', 0.42, 0.5, 1, 'settle_b', 'settle', 'vdd', 'vdd', 'settle inverter')
+    s.pfet('MBYP1', 0.42, 0.5, 1, 'bypass', 'settle_b', 'vdd', 'vdd', 'bypass nand')
+    s.pfet('MBYP2', 0.42, 0.5, 1, 'bypass', 'recent_b', 'vdd', 'vdd', 'bypass nand')
+    s.nfet('MBYN1', 0.42, 0.5, 1, 'bypass', 'settle_b', 'bypass_mid', 'vss', 'bypass nand')
+    s.nfet('MBYN2', 0.42, 0.5, 1, 'bypass_mid', 'recent_b', 'vss', 'vss', 'bypass nand')
+    s.newrow()
+
+    # fast divider
+    # 400 kohm in parallel with the always-on divider while enabled, so that vcm follows vcm_div within about
+    # 0.2 us when the bypass closes. Switching it with the bypass instead put a 45 mV glitch on vcm_div at each
+    # opening, which the comparator took for a new trip.
+    s.pfet('MFDIVP', 8, 0.5, 1, 'fdiv_top', 'en_b', 'vdd', 'vdd', 'top switch, 1.5 kohm')
+    for i in range(20):
+        top = 'fdiv_top' if i == 0 else ('vcm_div' if i == 9 else 'fdiv%d' % i)
+        bottom = 'vcm_div' if i == 8 else ('fdiv_low' if i == 19 else 'fdiv%d' % (i + 1))
+        s.res('RFDIV%d' % (i + 1), R20['W'], R20['L'], top, bottom, 'vss', '9 over 11 units, 0.55 vdd')
+    s.nfet('MFDIVN', 4, 0.5, 1, 'fdiv_low', 'en_buf', 'vss', 'vss', 'bottom switch, 1 kohm')
+    s.newrow()
+
+    # vcm bypass
+    # In its own p-well on vcm_div, so no reverse-biased junction touches vcm.
+    s.nfet('MBYPASS', 2, 0.5, 1, 'vcm', 'bypass', 'vcm_div', 'vcm_div', 'body-tied, settle or window trip')
     s.diode('DBYPASS', 'vcm_div', 'vdd', 16, 16, 'p-well to deep n-well, 4 x 4 um')
     s.newrow()
 
