@@ -29,6 +29,24 @@ if clamp_pa > 1000
   echo "Error: the steering clamps carry $&clamp_pa pA, so they load the outputs"
 end
 
+* filtered vcm against its divider tap
+let vcm_offset_mv = 1e3 * abs(v(xdut.vcm) - v(xdut.xframe.vcm_div))
+print v(xdut.vcm) v(xdut.xframe.vcm_div) vcm_offset_mv
+
+* supervisor at rest: restart latch reset, delay full, bypass open
+let restart_v = v(xdut.xframe.xstart.restart)
+let bypass_v = v(xdut.xframe.xstart.bypass)
+let idelay_v = v(xdut.xframe.idelay)
+print restart_v bypass_v idelay_v
+if restart_v > 0.5 * v(vdd)
+  echo "Error: the restart latch is set in DC"
+end
+if bypass_v > 0.5 * v(vdd)
+  echo "Error: the vcm bypass is closed in DC"
+end
+if idelay_v < 0.9 * v(vdd)
+  echo "Error: the start-up delay is not full in DC"
+end
 
 * stack margins in mV and the least of them
 .include $ROOT/benches/headroom.spice

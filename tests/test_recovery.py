@@ -109,3 +109,27 @@ def test_missing_window_argument_exits_non_zero(tmp_path):
                           env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "PATH": ""},
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def test_windows_taken_from_the_event_time(tmp_path):
+    event_record(tmp_path, offset_after=5e-3)
+    done = subprocess.run([sys.executable, "-m", "visel.recovery", "event.raw", "--event", "1.5e-3", "-0.001",
+                           "0.001"], cwd=ROOT, env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "PATH": ""},
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["offset_mv"]) == pytest.approx(5.0, rel=1e-6)
+
+
+def test_event_time_moves_both_windows():
+    options = recovery.arguments(["event.raw", "--event", "2e-3", "-0.001", "0.001", "0.003"])
+    assert options.before == pytest.approx(1e-3)
+    assert options.after == pytest.approx([3e-3, 5e-3])
+
+
+def test_empty_event_time_exits_non_zero(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "visel.recovery", "event.raw", "--event", "", "-0.001", "0.001"],
+                          cwd=ROOT, env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "PATH": ""},
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "=" not in done.stdout

@@ -66,9 +66,14 @@ def figures(raw_name, before_start, after_starts, folder=None, vdd=None):
 def arguments(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m visel.recovery")
     parser.add_argument("raw_name")
+    parser.add_argument("--event", type=float, default=0.0,
+                        help="time of the event, s; the window starts are then taken from it")
     parser.add_argument("before", type=float, help="start of the window before the event, s")
     parser.add_argument("after", type=float, nargs="+", help="start of each window after an event, s")
-    return parser.parse_args(argv)
+    options = parser.parse_args(argv)
+    options.before += options.event
+    options.after = [start + options.event for start in options.after]
+    return options
 
 
 if __name__ == "__main__":
