@@ -14,7 +14,3 @@ dclampn outn clamp dclamp
 vclamp clamp 0 {0.5 * vdd + 0.2}
 .model dclamp d is=1e-10 xti=0 eg=0.1
 .nodeset v(outp)={0.5 * vdd} v(outn)={0.5 * vdd}
-* Supervisor at rest. vcm hangs on its teraohm filter alone in DC, and the restart latch has a second state
-* that only the delay rules out, so without this first guess the solver falls back on gmin stepping.
-.nodeset v(xdut.vcm)={0.5 * vdd} v(xdut.xframe.idelay)={vdd} v(xdut.xframe.xstart.recent_b)={vdd}
-+ v(xdut.xframe.xstart.restart)=0

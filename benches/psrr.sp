@@ -3,6 +3,7 @@
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/sar_tracking.spice
 .include $ROOT/benches/operating_point.spice
+.include $ROOT/benches/supervisor_rest.spice
 .param stim_ac=1 en_start={vdd}
 vdd vdd 0 dc {vdd} ac 0
 xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel

@@ -11,6 +11,9 @@ xframe vdd 0 sensor inn outp outn vcm fold_ok vb_tail vb_pload vb_pcas vb_ncas v
 xcore vdd 0 gatep gaten outp outn vcm vcmfb bleedgate fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
 + core
 .include $ROOT/benches/operating_point.spice
+* supervisor at rest, as in supervisor_rest.spice for a channel instantiated whole
+.nodeset v(vcm)={0.5 * vdd} v(xframe.idelay)={vdd} v(xframe.xstart.recent_b)={vdd}
++ v(xframe.xstart.restart)=0
 
 * Probes: a series source with its plus side on the OTA side, and a current pushed into that side.
 vprobep gatep sensor dc 0 ac 0

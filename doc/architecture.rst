@@ -69,7 +69,8 @@ bench simulates the extracted core.
        n-well diodes in the schematic
    * - startup
      - the settle line for the fast-settle switches, a switch across the vcm filter, an nfet pull-down on each
-       output, and a current-starved delay with an early and a late tap
+       output, a current-starved delay with an early and a late tap, and the recovery supervisor (overload and
+       stuck-output filters, restart latch, vcm window comparator, fast divider)
    * - biasgen
      - iref diode, mirrors and replica bias for the ota and cmfb, 1 uA follower sinks from their own diode at
        0.25 uA per square, the start-up delay current, the 0.5 vdd divider of res_high_po with its own
@@ -101,8 +102,32 @@ The sequence after enable rises:
 
 The vcm divider stays on in power-down and the bypass is closed then, so vcm is settled when the bypass opens.
 
-Only a power-down takes the OTA out of its second stable state. A guard in the cmfb that would do it while
-enabled was reviewed and rejected (doc/design_review.rst, third review).
+Recovery while enabled
+----------------------
+
+A supervisor in startup watches the channel once the sequence has ended (late high) and acts on two kinds of
+event.
+
+- Loop out of regulation. Two nfets in series inside the ota, one gate on each fold node, hold the pin fold_ok
+  low while both fold diodes carry current. When the loop leaves regulation (an overload, a pressure step, or
+  the second stable state with the pair cut off) the starved side's fold node falls and fold_ok rises against a
+  0.2 uA pull-up in biasgen. A current-limited filter of about 2 us, which releases twice as fast as it
+  attacks, keeps short trips such as the SAR kick from adding up. A second detector catches an output held
+  under 0.4 vdd for about 600 us, a case in which a hard clip keeps both fold nodes fed. Either alarm sets a
+  latch that empties the delay capacitor in about 20 ns, and the start-up sequence then reruns with the bias
+  up: the pull-downs hold the outputs until the early tap, and the fast-settle switches and the vcm bypass stay
+  closed until the late tap.
+- Supply steps. A window comparator (weak-inversion nfet pairs with a 1:1.7 width ratio, about 22 mV each way)
+  compares vcm with the divider tap vcm_div. When they part, a 0.1 us kick closes the vcm bypass for about
+  4 us, and it kicks again while vcm stays outside. Cf is never reset for this, so a supply step leaves no
+  offset. While enabled, a 400 kohm divider in parallel with the slow one lets vcm follow within about 0.2 us.
+
+A restart while the tone plays stores the stimulus of the moment the switches open on Cf, up to the full-scale
+peak, and the pseudo-resistor takes seconds to remove it (doc/design_review.rst, case V1). The offset rows of
+the events that restart the channel are therefore not met, and stand in signoff/pending with their figures.
+
+In power-down an nfet takes the iref pin to vss, so the reference current has a path and the pin stays within
+the supply.
 
 Fast-settle switch
 ------------------
@@ -301,7 +326,22 @@ with real edges, and every bench runs at the nominal trim code.
      - idd_ua, idd_pd_ua
    * - op
      - operating point
-     - input_offset_mv and each stack's margin at DC
+     - input_offset_mv, vcm_offset_mv (vcm against vcm_div) and each stack's margin at DC
+   * - supply_step
+     - transient of 5.5 ms, tone at full scale, vdd from 1.98 V to 1.62 V at 1.5 ms and back at 3.5 ms
+     - cm_error_mv, offset_mv, gain_change_db, thd_pct, worst of the windows 1 ms to 2 ms after each step
+   * - overload
+     - transient, ten times full scale for 2 ms, release placed near a tone peak at tt
+     - the same figures, 1 ms to 2 ms after the burst
+   * - pressure
+     - transient, +1 V step on the stimulus with a 1 us edge, release placed near a tone peak at tt
+     - the same figures, 1 ms to 2 ms after the step
+   * - clip
+     - transient, the tone ramped from full scale to 1 V rms of output over 3 ms, then back to full scale
+     - the same figures, 1 ms to 2 ms after the ramp
+
+The event benches compare one tone period of SAR samples before the event with one period 1 ms after it
+(visel/recovery.py). The common-mode error is the worst sample against 0.5 times the supply of that window.
 
 settle_us is the time from the rise of enable until the samples' common mode stays within 10 mV of its final
 value and their differential value within 10 mV of zero. The bench fails, rather than giving a figure, unless

@@ -165,3 +165,61 @@ Loop-gain copy off its working point at gmin 1e-18
 - Cause: with the switch open each SAR capacitor floats, and the solver landed with the outputs near 0.26 V.
 - Fix: 1 Gohm from each SAR capacitor to vdd/2 stands in for the SAR's reset switch. Both loops then show their
   margins with the switch open and closed.
+
+Restart with the tone playing leaves an offset
+----------------------------------------------
+
+- Failed: after a restart, bench pressure at tt kept 353 mV of differential offset 1 ms to 2 ms after the
+  step (supervisor as merged, extracted core).
+- Cause: the fast-settle switches empty Cf while the tone plays, so the output keeps the stimulus of the
+  moment they open, and the pseudo-resistor removes it only over seconds (design review case V1).
+- Fix: none that meets 10 mV within 1 ms with the tone playing. Supply steps no longer reset Cf at all (the
+  vcm window closes only the vcm bypass). The offset rows of the restarting events stand in signoff/pending.
+
+Hard clip with both fold nodes fed
+----------------------------------
+
+- Failed: a hard clip or the pressure step could leave one output held low while the fold detector stayed
+  quiet, so no restart came.
+- Cause: an input driven beyond the far rail keeps its pair device in triode, so both fold diodes still carry
+  current.
+- Fix: a second detector compares the lower output with 0.4 vdd and, after about 600 us, asks for a restart.
+  Its filter releases at once, so a tone that only clips at its peaks does not act.
+
+Glitch on vcm_div from a switched divider
+-----------------------------------------
+
+- Failed: a fast divider switched together with the vcm bypass put a 45 mV glitch on vcm_div at each opening,
+  which the window comparator took for a new trip.
+- Cause: the divider's tap moved as its switches changed state.
+- Fix: the fast divider stays on while the channel is enabled, in parallel with the slow one.
+
+Fast divider left at 0.55 vdd
+-----------------------------
+
+- Failed: after the recovery supervisor joined the 0.5 vdd bias, bench op stopped with the outputs at 0.986 V
+  at tt.
+- Cause: the supervisor's fast divider, 400 kohm in parallel with the 8 Mohm slow divider, still had its tap at
+  9 of 20 units, so it set vcm_div to 0.55 vdd.
+- Fix: the tap moved to 10 of 20 units. Bench op then read 0.898 V and vcm 7 uV from vcm_div at tt (extracted
+  core).
+
+Inner nets of the extracted core
+--------------------------------
+
+- Failed: bench op stopped on a singular matrix at node xdut.xcore.xcmfb.cmtail once the core was extracted.
+- Cause: the bench-side copies of the stack devices named the core's inner nets as in the schematic
+  (xdut.xcore.xota.tail). The extraction names them xota_tail, so the copies hung on new, floating nodes.
+- Fix: benches/stacks.spice and benches/headroom.spice name the extraction's nets. These two files then do not
+  run with --schematic.
+
+Supervisor nodeset in the stability bench
+-----------------------------------------
+
+- Failed: in the signoff run after the supervisor joined, bench stability stopped at every corner with a
+  .nodeset syntax error, so rows pm_main and pm_cmfb gave no value.
+- Cause: the supervisor's first guess named xdut nets in benches/operating_point.spice, which bench stability
+  also includes, but that bench instantiates the frame and the core without xdut.
+- Fix: the guess moved to benches/supervisor_rest.spice for the benches that hold the whole channel, and bench
+  stability names its own nets. It then gave 77.1 deg to 77.4 deg and 62.5 deg to 64.6 deg (signoff sim at each
+  corner, extracted core).

@@ -25,55 +25,70 @@ and loads carry only 1-k of it and add less noise.
 
 ## Results
 
-Figures on the schematic netlists (the xschem leaves with junction areas and estimated wire loads, no layout
-yet), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low),
-with 20 mismatch samples a corner for psrr and 5 at tt for startup_mm. They come from `signoff sim` runs of each
-bench at each corner, made after the bias changes recorded in doc/crossings.rst. The last whole
-`signoff run signoff/visel.toml` predates those changes, and its verdict was SIGNOFF OPEN: every transistor row
-met, and the rows of the Python model in signoff/pending because the model is not built yet. The noise row is an
-estimate from .noise, with the pseudo-resistors on the kit's charge-based noise model (doc/noise_checks.rst
-explains why).
+Figures from one `signoff run signoff/visel.toml` (signoff 1.6c, 8 cores, 50 minutes) in the work tree after the
+recovery supervisor was merged, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V,
+70 C, res and cap low), with 20 mismatch samples a corner for psrr and 5 at tt for startup_mm. Every row judged
+the extracted core (ota with its cmfb, drawn in Magic, capacitance-only extraction) inside a frame that is still
+schematic (pseudores, trim, biasgen and startup with estimated wire loads), although signoff's own table calls
+every netlist "schematic". The noise row is an estimate from .noise, with the pseudo-resistors on the kit's
+charge-based noise model (doc/noise_checks.rst). The verdict of that run was SIGNOFF FAIL for three reasons
+that were mended afterwards and not run whole again: bench stability stopped on a .nodeset of nets that its
+deck does not have, row dc_vcm printed 0.138 mV, which signoff took for a missing unit, and the rows now in
+signoff/pending were not listed yet.
 
-The core (ota with its cmfb) has since been drawn in Magic, and every channel bench now simulates its
-extraction. `signoff run signoff/core.toml` passes: no DRC violation, LVS match, 52415 um2, 2450 fF of
-wiring, and row core_noise at 14.32 uV worst (ff_hot). On the extracted core the gain is -0.030 dB at tt,
--0.723 dB at ss_cold and 0.685 dB at ff_hot (bench ac), the noise 9.08 uV, 9.05 uV and 14.32 uV (bench
-noise), the phase margins at least 77.6 deg and 62.1 deg (bench stability), and bench main gives 0.0052% THD at tt. doc/architecture.rst lists
-these runs and the layout.
-
-| Row | Limit | Worst | Where | Least to greatest | Status |
+| Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| gain | at least -1, at most 1 dB | -0.718 dB | ss_cold | -0.718 to 0.68396 | met on the schematic |
-| f_low | at most 5 Hz | 0.36427 Hz | ff_hot | 0.0011755 to 0.36427 | met on the schematic |
-| f_high | at least 40000 Hz | 2.5656e+06 Hz | ss_cold | 2.5656e+06 to 2.7161e+06 | met on the schematic |
-| noise | at most 20 uV | 14.227 uV | ff_hot | 8.8927 to 14.227 | met on the schematic |
-| thd | at most 0.1 % | 0.018179 % | ss_cold | 0.0033118 to 0.018179 | met on the schematic |
-| psrr | at least 40 dB | 65.499 dB | ff_hot sample 6 | 65.499 to 109.86 | met on the schematic |
-| supply | at most 250 uA | 146.21 uA | tt | 146.21 to 146.21 | met on the schematic |
-| main_typ | at least -1, at most 1 dB | -0.0082137 dB | tt | -0.0082137 to -0.0082137 | met on the schematic |
-| main | at least -1, at most 1 dB | 0.71474 dB | ff_hot | -0.70586 to 0.71474 | met on the schematic |
-| pm_main | at least 60 deg | 78.406 deg | ss_cold | 78.406 to 78.711 | met on the schematic |
-| pm_cmfb | at least 45 deg | 64.89 deg | ff_hot | 64.89 to 66.554 | met on the schematic |
-| startup | at most 1000 us | 21.344 us | ss_cold | 16.344 to 21.344 | met on the schematic |
-| startup_mm | at most 1000 us | 16.344 us | tt sample 1 | 16.344 to 16.344 | met on the schematic |
-| dr_typ | at least 85 dB |  |  |  | not measured |
-| model_noise | at most 1.5 dB |  |  |  | not measured |
-| dr_worst | at least 85 dB |  |  |  | not measured (stretch) |
-| out_1pct | at least 0.6 V |  |  |  | not measured (stretch) |
-| k_gain | no limit |  |  |  | not measured (stretch) |
-| dc_inputs | at most 10 mV | 8.279 mV | ff_hot | 0.46252 to 8.279 | met on the schematic |
-| headroom | at least 50 mV | 64.497 mV | ss_cold | 64.497 to 111.19 | met on the schematic |
+| gain | at least -1 at most 1 dB | -0.7204 dB | ss_cold | -0.7204 to 0.6859 | met |
+| f_low | at most 5 Hz | 0.3646 Hz | ff_hot | 0.001176 to 0.3646 | met |
+| f_high | at least 40000 Hz | 2.304e+06 Hz | ss_cold | 2.304e+06 to 2.467e+06 | met |
+| noise | at most 20 uV | 14.35 uV | ff_hot | 9.078 to 14.35 | met |
+| thd | at most 0.1 % | 0.01851 % | ss_cold | 0.002978 to 0.01851 | met |
+| psrr | at least 40 dB | 52.17 dB | ss_cold sample 19 | 52.17 to 94.99 | met |
+| supply | at most 250 uA | 152.1 uA | tt | 152.1 to 152.1 | met |
+| main_typ | at least -1 at most 1 dB | -0.009138 dB | tt | -0.009138 to -0.009138 | met |
+| main | at least -1 at most 1 dB | 0.716 dB | ff_hot | -0.7081 to 0.716 | met |
+| pm_main | at least 60 deg | 77.15 deg | tt | 77.15 to 77.41 | met in single runs after the fix |
+| pm_cmfb | at least 45 deg | 62.47 deg | ff_hot | 62.47 to 64.61 | met in single runs after the fix |
+| startup | at most 1000 us | 26.34 us | tt | 21.34 to 26.34 | met |
+| startup_mm | at most 1000 us | 26.34 us | tt sample 2 | 21.34 to 26.34 | met |
+| dr_typ | at least 85 dB | | | | not measured |
+| model_noise | at most 1.5 dB | | | | not measured |
+| dr_worst | at least 85 dB | | | | not measured (stretch) |
+| out_1pct | at least 0.6 V | | | | not measured (stretch) |
+| k_gain | shown dB | | | | not measured (stretch) |
+| dc_inputs | at most 10 mV | 8.279 mV | ff_hot | 0.4408 to 8.279 | met |
+| headroom | at least 50 mV | 64.8 mV | ss_cold | 64.8 to 111.2 | met |
+| step_cm | at most 50 mV | 21.16 mV | tt | 10.65 to 21.16 | met |
+| step_offset | at most 10 mV | 293.9 mV | ss_cold | 0.5447 to 293.9 | not met, pending |
+| step_gain | at most 0.5 dB | 0.01221 dB | ff_hot | 0.003111 to 0.01221 | met |
+| step_thd | at most 0.1 % | 0.03191 % | ff_hot | 0.003698 to 0.03191 | met |
+| overload_cm | at most 50 mV | 22.37 mV | ss_cold | 2.231 to 22.37 | met |
+| overload_offset | at most 10 mV | 373.3 mV | ff_hot | 305.2 to 373.3 | not met, pending |
+| overload_gain | at most 0.5 dB | 0.01572 dB | ss_cold | 0.002146 to 0.01572 | met |
+| overload_thd | at most 0.1 % | 0.102 % | ss_cold | 0.02194 to 0.102 | not met, pending |
+| pressure_cm | at most 50 mV | 10.66 mV | ss_cold | 2.237 to 10.66 | met |
+| pressure_offset | at most 10 mV | 373.6 mV | ff_hot | 299.9 to 373.6 | not met, pending |
+| pressure_gain | at most 0.5 dB | 0.003893 dB | ss_cold | 0.001969 to 0.003893 | met |
+| pressure_thd | at most 0.1 % | 0.03487 % | ff_hot | 0.01346 to 0.03487 | met |
+| clip_cm | at most 50 mV | 9.34 mV | ss_cold | 2.058 to 9.34 | met |
+| clip_offset | at most 10 mV | 19.05 mV | ff_hot | 1.613 to 19.05 | not met, pending |
+| clip_gain | at most 0.5 dB | 0.0004844 dB | ff_hot | 0.000137 to 0.0004844 | met |
+| clip_thd | at most 0.1 % | 0.01784 % | ss_cold | 0.003209 to 0.01784 | met |
+| dc_vcm | at most 5 mV | 0.138 mV | ss_cold | 0.0000068 to 0.138 | met (printed; the run refused it until as_printed named it) |
 
-Row headroom is the least saturation margin of every stack at the SAR samples of the full-scale tone (bench
-main). Before the bias changes it was the margin at DC. With the fast-settle switches held closed, as while the
-channel settles, the differential loop keeps 66.8 deg to 69.3 deg and the common-mode loop 63.3 deg to 64.7 deg
-(bench stability with `--at settle_phase=1`, schematic). The crossings of the specification's ranges are run
-outside CI and recorded in doc/crossings.rst.
+`signoff run signoff/core.toml` passes on the drawn core: no DRC error (Magic's full rules and the kit's KLayout
+deck), an LVS match of 70 devices and 16 ports, 52415 um2, and row core_noise at 14.32 uV at worst (ff_hot). The
+rows pm_main and pm_cmfb come from single `signoff sim signoff/visel.toml stability` runs at each corner after
+the .nodeset fix (extracted core), and dc_vcm from the same run of bench op at ss_cold.
 
-At tt the OTA input devices carry 49.4 uA each, the bleed sinks 39.4 uA, and the fold diodes, mirrors, cascodes
-and loads 9.9 uA, so k is 0.80 (bench noise, schematic). The channel draws 146 uA enabled and idle and 1.8 uA from
-the supply in power-down, a figure that includes the bench's reference source and the 0.23 uA vcm divider
-(bench supply, tt, schematic).
+The offset rows of the events miss by far. A restart empties Cf while the tone plays, so the output keeps the
+stimulus of the moment the fast-settle switches open, and no reset can bring that under 10 mV within 1 ms
+(doc/design_review.rst, case V1). The other figures of every event are met but for THD after the overload at
+ss_cold, at 0.102%.
+
+At tt the channel draws 152 uA enabled and idle and 2.24 uA in power-down, which includes the bench's 2 uA
+reference current, now taken to vss inside the IP (bench supply, tt). The crossings of the specification's
+ranges ran before the supervisor joined, and are recorded in doc/crossings.rst.
 
 ## Using it
 
@@ -81,8 +96,12 @@ Ports, blocks and the start-up sequence are described in doc/architecture.rst. T
 
 - enable must stay low until vdd has been inside 1.62 V to 1.98 V and steady for 100 us. enable tied to vdd is
   not supported.
-- A power-down lasts at least 10 us. The OTA has a second stable state with both outputs at vdd, and only a
-  power-down takes it out (doc/design_review.rst, case C1).
+- A power-down lasts at least 10 us.
+
+While enabled, a supervisor in startup restarts the start-up sequence when the loop leaves regulation
+(overload, a pressure step, the OTA's second stable state with both outputs at vdd) and closes the vcm bypass
+alone when vcm parts from its divider after a supply step. A restart empties Cf, so while a signal plays it
+leaves the stimulus of that moment on the output as an offset, which decays only over seconds.
 
 ## Running it
 
@@ -103,8 +122,8 @@ On a fresh machine with the kit under $PDK_ROOT, xschem, Magic, ngspice and sign
 The test command is `make check`: the pytest known-answer tests of the measurement code, then
 `signoff run` on signoff/core.toml and signoff/visel.toml. signoff is a tool this project needs and does not contain. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending, which CI prints. On 8 cores a whole `bash .ci/run` from a clean clone took 162 s (CI aims
-at 30 minutes), of which `signoff run` took about 145 s.
+signoff/pending, which CI prints. On 8 cores the whole `signoff run signoff/visel.toml` now takes about 50 minutes,
+over the 30 minutes that CI aims at, because the event benches and the extracted core slow the transients.
 
 ## Layout of the repository
 
@@ -114,8 +133,8 @@ at 30 minutes), of which `signoff run` took about 145 s.
 | spice/ | hand-written SPICE above the leaves: core (ota with cmfb) and the channel top visel with Cf and wire loads |
 | layout/ | the Magic script that draws the core, and the script that renders its picture |
 | benches/ | ngspice testbenches judged by signoff, and block testbenches in benches/blocks that no row reads |
-| visel/ | measurement code (raw reader, SAR samples, THD, settling, noise groups) |
+| visel/ | measurement code (raw reader, SAR samples, THD with drift, settling, recovery after events, noise groups) |
 | tests/ | known-answer tests of the measurement code; inputs written here are in tests/cases |
 | signoff/ | configuration, the locked limits, the pending list, and the crossing corners outside CI |
-| doc/ | design notes, design review, failures, noise checks |
+| doc/ | design notes, design review, failures, noise checks, crossings, the layout picture |
 | tools/ | the schematic writer of the six leaf cells |
