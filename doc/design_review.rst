@@ -473,6 +473,43 @@ built and run, not before, so its findings were worked against a design that alr
        time is measured and stated in the README.
      - rows of bench supply_step; CI time in the README
 
+Cases from the recovery runs
+----------------------------
+
+Runs of the event benches with the supervisor's nodes saved (supply_step at ss_cold, clip at ff_hot, overload and
+pressure at tt, extracted core) showed that two of the unmet offset rows have another cause than case V1. These
+cases came after the design, from the runs, and not from a review of a plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A supply drop of 0.36 V in 1 us at ss_cold, with the inputs near 0.5 V, leaves the pair's tail without
+       room. The fold nodes collapse, both outputs swing to the rails for about 12 us, and the inputs lose their
+       charge at 0 V, so 293.9 mV of offset stays. No restart fires.
+     - blocks step_offset at ss_cold
+     - Not fixed. An lvt pair meets the offset (9.5 mV) but sits in triode (THD 3.2%). A pair with more room
+       needs lower fold nodes, a change of the drawn core.
+     - row step_offset; doc/failures.rst
+   * - E2
+     - Clipping at ff_hot moves the inputs off virtual ground, and the chains lose 19 mV of charge from Cf. No
+       restart fires.
+     - blocks clip_offset at ff_hot
+     - Not fixed. Longer chains did not simulate.
+     - row clip_offset; doc/failures.rst
+   * - E3
+     - The stuck-output detector takes about 600 us, so a restart after a pressure step leaves under 0.4 ms of the
+       1 ms for the release. A faster detector trips on a full-scale tone that carries an offset.
+     - blocks the offset rows with V1
+     - Not fixed. Three attempts on the release are recorded.
+     - rows overload_offset, pressure_offset; doc/failures.rst
+
 Planted faults
 --------------
 

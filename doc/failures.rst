@@ -223,3 +223,50 @@ Supervisor nodeset in the stability bench
 - Fix: the guess moved to benches/supervisor_rest.spice for the benches that hold the whole channel, and bench
   stability names its own nets. It then gave 77.1 deg to 77.4 deg and 62.5 deg to 64.6 deg (signoff sim at each
   corner, extracted core).
+
+Supply step at ss_cold empties the inputs
+-----------------------------------------
+
+- Failed: bench supply_step left 293.9 mV of offset at ss_cold (signoff run, extracted core). The design
+  review had put this down to a restart, but a run with the supervisor's nodes saved (supply_step at ss_cold)
+  shows that no restart fires.
+- Cause: vdd falls by 0.36 V in 1 us while the inputs still sit near 0.5 V, held by Cf and the pseudo-resistors.
+  At ss_cold the pair needs about 1 V of source-gate voltage, so the tail runs out of room, the fold nodes
+  collapse within 2 us, and both outputs go to vdd and then to vss for about 12 us. The inputs follow through Cf
+  to 0 V and lose their charge, so the channel keeps the tone's value at the step (the step comes at a peak).
+- Attempt 1: the recovery supervisor. It does not act, because the event is shorter than its filters.
+- Attempt 2: lvt input pair (pfet_01v8_lvt in place of pfet_01v8, schematic core, supply_step at ss_cold). The
+  step then left 9.5 mV, but the pair sat in triode at the fold nodes' level, so THD was 3.2% before the step
+  and the gain -1.2 dB. Not kept. A lower-threshold pair needs lower fold nodes, a change of the core.
+- Open: the row stays in signoff/pending with its figure.
+
+Clipping at ff_hot leaves offset
+--------------------------------
+
+- Failed: bench clip left 19.1 mV of offset at ff_hot (0.5 mV before the ramp). A run with the supervisor's
+  nodes saved shows no restart.
+- Cause: while the outputs clip, the inputs leave virtual ground, and the pseudo-resistor chains and their
+  junctions conduct unevenly at 70 C, so charge is lost from Cf.
+- Attempt 2: four and five chain devices in each pseudo-resistor, for less voltage on each device. Neither run
+  finished: ngspice stopped with a time step too small during start-up at ff_hot (clip), so no figure came of it.
+- Open: the row stays in signoff/pending with its figure.
+
+Restart while the tone plays
+----------------------------
+
+- Failed: overload_offset 305 mV to 373 mV and pressure_offset 300 mV to 374 mV at every corner.
+- Cause: the supervisor restarts the channel (the overload filter during the burst, the stuck-output detector
+  after the pressure step), and the fast-settle switches store the stimulus at the moment they open (design
+  review V1). A run with the nodes saved (pressure at tt) shows the restart about 600 us after the step and the
+  release near a tone peak.
+- Attempt 1: hard release, as built.
+- Attempt 2: slow release. The settle pull-down starved by eight 0.42/20 nfets on vb_cmtail and a 22 um MIM on
+  settle, so the switches open over about 0.45 ms. Pressure at tt left 92.5 mV, overload at tt 351 mV (the
+  release fell inside the burst). The start-up release slowed as well, so the channel kept 250 mV of the tone
+  at start-up and THD before the event rose to 0.12%.
+- Attempt 3: slow release with the stuck-output detector four times faster (25 um MIM). The detector then fired
+  in normal operation on every negative half period of a full-scale tone with an offset, and the channel kept
+  restarting (overload at tt: THD 74% before the burst). Not kept.
+- Open: with the restart about 0.6 ms after the event, too little of the 1 ms is left for a release slow enough
+  to keep the tone, and design review V1 shows that no release schedule reaches 10 mV within 1 ms. Both rows
+  stay in signoff/pending with their figures.

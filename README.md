@@ -123,7 +123,9 @@ The test command is `make check`: the pytest known-answer tests of the measureme
 `signoff run` on signoff/core.toml and signoff/visel.toml. signoff is a tool this project needs and does not contain. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, which CI prints. On 8 cores the whole `signoff run signoff/visel.toml` now takes about 50 minutes,
-over the 30 minutes that CI aims at, because the event benches and the extracted core slow the transients.
+over the 30 minutes that CI aims at, because the event benches and the extracted core slow the transients. CI
+on a clean clone (`bash .ci/run` on commit b64f342, on the CI machine) took 1317 s and passed with SIGNOFF OPEN
+on signoff/visel.toml.
 
 ## Layout of the repository
 
