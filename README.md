@@ -25,16 +25,15 @@ and loads carry only 1-k of it and add less noise.
 
 ## Results
 
-Figures from one `signoff run signoff/visel.toml` (signoff 1.6c, 8 cores, 50 minutes) in the work tree after the
-recovery supervisor was merged, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V,
-70 C, res and cap low), with 20 mismatch samples a corner for psrr and 5 at tt for startup_mm. Every row judged
-the extracted core (ota with its cmfb, drawn in Magic, capacitance-only extraction) inside a frame that is still
+Figures from `bash .ci/run` on a clean clone of commit 34793e9 (signoff 1.6c, 8 cores, 1365 s in all, 1314 s
+for the rows of signoff/visel.toml), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot
+(1.98 V, 70 C, res and cap low), with 20 mismatch samples a corner for psrr and 5 at tt for startup_mm. The
+verdict was SIGNOFF OPEN for signoff/visel.toml and SIGNOFF PASS for signoff/core.toml. Every row judged the
+extracted core (ota with its cmfb, drawn in Magic, capacitance-only extraction) inside a frame that is still
 schematic (pseudores, trim, biasgen and startup with estimated wire loads), although signoff's own table calls
 every netlist "schematic". The noise row is an estimate from .noise, with the pseudo-resistors on the kit's
-charge-based noise model (doc/noise_checks.rst). The verdict of that run was SIGNOFF FAIL for three reasons
-that were mended afterwards and not run whole again: bench stability stopped on a .nodeset of nets that its
-deck does not have, row dc_vcm printed 0.138 mV, which signoff took for a missing unit, and the rows now in
-signoff/pending were not listed yet.
+charge-based noise model (doc/noise_checks.rst). signoff noted that the operating points of benches main, psrr,
+stability, supply_step, overload, pressure and clip converged only by ngspice's transient fallback.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -47,8 +46,8 @@ signoff/pending were not listed yet.
 | supply | at most 250 uA | 152.1 uA | tt | 152.1 to 152.1 | met |
 | main_typ | at least -1 at most 1 dB | -0.009138 dB | tt | -0.009138 to -0.009138 | met |
 | main | at least -1 at most 1 dB | 0.716 dB | ff_hot | -0.7081 to 0.716 | met |
-| pm_main | at least 60 deg | 77.15 deg | tt | 77.15 to 77.41 | met in single runs after the fix |
-| pm_cmfb | at least 45 deg | 62.47 deg | ff_hot | 62.47 to 64.61 | met in single runs after the fix |
+| pm_main | at least 60 deg | 77.15 deg | tt | 77.15 to 77.41 | met |
+| pm_cmfb | at least 45 deg | 62.47 deg | ff_hot | 62.47 to 64.61 | met |
 | startup | at most 1000 us | 26.34 us | tt | 21.34 to 26.34 | met |
 | startup_mm | at most 1000 us | 26.34 us | tt sample 2 | 21.34 to 26.34 | met |
 | dr_typ | at least 85 dB | | | | not measured |
@@ -74,17 +73,17 @@ signoff/pending were not listed yet.
 | clip_offset | at most 10 mV | 19.05 mV | ff_hot | 1.613 to 19.05 | not met, pending |
 | clip_gain | at most 0.5 dB | 0.0004844 dB | ff_hot | 0.000137 to 0.0004844 | met |
 | clip_thd | at most 0.1 % | 0.01784 % | ss_cold | 0.003209 to 0.01784 | met |
-| dc_vcm | at most 5 mV | 0.138 mV | ss_cold | 0.0000068 to 0.138 | met (printed; the run refused it until as_printed named it) |
+| dc_vcm | at most 5 mV | 0.138 mV | ss_cold | 0.0000068 to 0.138 | met |
 
 `signoff run signoff/core.toml` passes on the drawn core: no DRC error (Magic's full rules and the kit's KLayout
-deck), an LVS match of 70 devices and 16 ports, 52415 um2, and row core_noise at 14.32 uV at worst (ff_hot). The
-rows pm_main and pm_cmfb come from single `signoff sim signoff/visel.toml stability` runs at each corner after
-the .nodeset fix (extracted core), and dc_vcm from the same run of bench op at ss_cold.
+deck), an LVS match of 70 devices and 16 ports, 52415 um2, and row core_noise at 14.32 uV at worst (ff_hot).
 
-The offset rows of the events miss by far. A restart empties Cf while the tone plays, so the output keeps the
-stimulus of the moment the fast-settle switches open, and no reset can bring that under 10 mV within 1 ms
-(doc/design_review.rst, case V1). The other figures of every event are met but for THD after the overload at
-ss_cold, at 0.102%.
+The offset rows of the events miss. After the overload burst and the pressure step the supervisor restarts
+the channel while the tone plays, so the output keeps the stimulus of the moment the fast-settle switches open,
+and no release brings that under 10 mV within 1 ms (doc/design_review.rst, case V1; three recorded attempts in
+doc/failures.rst). The supply step at ss_cold and clipping at ff_hot lose charge from Cf without a restart
+(cases E1 and E2). The other figures of every event are met but for THD after the overload at ss_cold, at
+0.102%.
 
 At tt the channel draws 152 uA enabled and idle and 2.24 uA in power-down, which includes the bench's 2 uA
 reference current, now taken to vss inside the IP (bench supply, tt). The crossings of the specification's
@@ -122,10 +121,8 @@ On a fresh machine with the kit under $PDK_ROOT, xschem, Magic, ngspice and sign
 The test command is `make check`: the pytest known-answer tests of the measurement code, then
 `signoff run` on signoff/core.toml and signoff/visel.toml. signoff is a tool this project needs and does not contain. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending, which CI prints. On 8 cores the whole `signoff run signoff/visel.toml` now takes about 50 minutes,
-over the 30 minutes that CI aims at, because the event benches and the extracted core slow the transients. CI
-on a clean clone (`bash .ci/run` on commit b64f342, on the CI machine) took 1317 s and passed with SIGNOFF OPEN
-on signoff/visel.toml.
+signoff/pending, which CI prints. CI on a clean clone took 1365 s on this 8-core machine
+(commit 34793e9), under the 30 minutes that CI aims at.
 
 ## Layout of the repository
 
