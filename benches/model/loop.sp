@@ -7,9 +7,9 @@ vdd vdd 0 {vdd}
 iiref vdd iref 2u
 ven en 0 {vdd}
 vdelay idelay 0 {0.5 * vdd}
-* 1 Mohm from vcm to its divider stands in for the start-up block's fast divider, since vcm otherwise hangs
-* on its teraohm filter alone in DC.
-rvcm vcm vcm_div 1meg
+* 1e9 H from vcm to its divider sets vcm in DC, where it otherwise hangs on its teraohm filter alone, and
+* leaves the filter as it is in band.
+lvcm vcm vcm_div 1e9
 xbias vdd 0 iref en vcm_div vcm idelay fold_ok folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
 + biasgen
 xcore vdd 0 inp inn outp outn vcm vcmfb vcmfb fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail core
@@ -34,11 +34,14 @@ cwireinn inn 0 {cwire_in}
 * One period at each output level (V rms at the nominal gain), stepped at the zero crossings. stim_scale
 * turns a level into the stimulus peak.
 vlevel level 0 pwl(0 {0.25 * stim_scale} 0.999m {0.25 * stim_scale} 1m {0.4 * stim_scale}
-+ 1.999m {0.4 * stim_scale} 2m {0.5 * stim_scale} 2.999m {0.5 * stim_scale} 3m {0.6 * stim_scale}
-+ 3.999m {0.6 * stim_scale} 4m {0.65 * stim_scale} 4.999m {0.65 * stim_scale} 5m {0.7 * stim_scale}
-+ 5.999m {0.7 * stim_scale} 6m {0.75 * stim_scale} 6.999m {0.75 * stim_scale} 7m {0.8 * stim_scale}
-+ 7.999m {0.8 * stim_scale} 8m {0.9 * stim_scale} 8.999m {0.9 * stim_scale} 9m {1.0 * stim_scale}
-+ 9.999m {1.0 * stim_scale} 10m {1.2 * stim_scale} 10.999m {1.2 * stim_scale})
++ 1.999m {0.4 * stim_scale} 2m {0.45 * stim_scale} 2.999m {0.45 * stim_scale} 3m {0.5 * stim_scale}
++ 3.999m {0.5 * stim_scale} 4m {0.55 * stim_scale} 4.999m {0.55 * stim_scale} 5m {0.6 * stim_scale}
++ 5.999m {0.6 * stim_scale} 6m {0.65 * stim_scale} 6.999m {0.65 * stim_scale} 7m {0.7 * stim_scale}
++ 7.999m {0.7 * stim_scale} 8m {0.75 * stim_scale} 8.999m {0.75 * stim_scale} 9m {0.8 * stim_scale}
++ 9.999m {0.8 * stim_scale} 10m {0.85 * stim_scale} 10.999m {0.85 * stim_scale} 11m {0.9 * stim_scale}
++ 11.999m {0.9 * stim_scale} 12m {0.95 * stim_scale} 12.999m {0.95 * stim_scale} 13m {1.0 * stim_scale}
++ 13.999m {1.0 * stim_scale} 14m {1.1 * stim_scale} 14.999m {1.1 * stim_scale} 15m {1.2 * stim_scale}
++ 15.999m {1.2 * stim_scale})
 bstim tone 0 v=v(level) * sin(2 * pi * {stim_hz} * time)
 vstim stim tone dc 0 ac 1
 cmain stim inp 2.5p
@@ -78,7 +81,7 @@ print loop_gain_db
 
 * SWEEP
 save v(outp) v(outn) v(stim) v(inp) v(inn)
-tran 1u 11m 0 1u
+tran 1u 16m 0 1u
 let loop_in_cm = (v(inp) + v(inn)) / 2
 meas tran in_cm_start find loop_in_cm at=0
 write loop.raw v(outp) v(outn) v(stim)

@@ -9,9 +9,9 @@ ven en 0 {vdd}
 vdelay idelay 0 {0.5 * vdd}
 vfolp folp 0 {vin_dc}
 vfoln foln 0 {vin_dc}
-* 1 Mohm from vcm to its divider stands in for the start-up block's fast divider, since vcm otherwise hangs
-* on its teraohm filter alone in DC.
-rvcm vcm vcm_div 1meg
+* 1e9 H from vcm to its divider sets vcm in DC, where it otherwise hangs on its teraohm filter alone, and
+* leaves the filter as it is in band.
+lvcm vcm vcm_div 1e9
 xbias vdd 0 iref en vcm_div vcm idelay fold_ok folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
 + biasgen
 xcore vdd 0 inp inn outp outn vcm vcmfb steer fold_ok vb_tail vb_pload vb_pcas vb_ncas bleedgate vb_cmtail core
@@ -48,6 +48,7 @@ cloadp outp 0 {cload}
 cloadn outn 0 {cload}
 itestp 0 outp dc 0 ac 0
 itestn 0 outn dc 0 ac 0
+bcm cmout 0 v=(v(outp) + v(outn)) / 2
 
 .control
 * OPERATING POINT AND BRANCH CURRENTS
@@ -58,7 +59,7 @@ let out_dm = v(outp) - v(outn)
 let in_cm = (v(inp) + v(inn)) / 2
 let k = (i_bleed + i_steer) / i_pair
 let tie_current = abs(i(vtiep)) + abs(i(vtien))
-print out_cm out_dm in_cm i_pair i_fold i_bleed i_steer k r_sense tie_current
+print out_cm out_dm in_cm i_pair i_fold i_bleed i_steer k tie_current
 let plain_scale = 1 / (1 - k)
 set plain_scale = "$&plain_scale"
 
@@ -70,6 +71,15 @@ let a_dm = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let cin_p = -imag(i(vsigp) / v(inp)) / (2 * pi * frequency)
 let cin_n = -imag(i(vsign) / v(inn)) / (2 * pi * frequency)
 write ota_gain.raw a_dm cin_p cin_n
+
+* COMMON-MODE INPUT CAPACITANCE
+* The tail follows a common-mode input, so the pair's gate-source capacitance is bootstrapped.
+alter vsign acphase=0
+ac lin 1 1k 1k
+let cxcm_p_pf = -1e12 * imag(i(vsigp) / v(inp)) / (2 * pi * 1k)
+let cxcm_n_pf = -1e12 * imag(i(vsign) / v(inn)) / (2 * pi * 1k)
+print cxcm_p_pf cxcm_n_pf
+alter vsign acphase=180
 
 * OUTPUT RESISTANCE
 alter vsigp acmag=0
@@ -96,6 +106,11 @@ alter vsign acmag=0.5
 noise v(outp, outn) vsigp dec 20 10 100k 1
 setplot previous
 write ota_noise.raw all
+
+* COMMON-MODE NOISE
+noise v(cmout) vsigp dec 20 10 100k
+setplot previous
+write ota_cm_noise.raw frequency onoise_spectrum
 
 * PLAIN FOLDED CASCODE
 alterparam kmode=0

@@ -15,7 +15,7 @@ from .equations import ModelError
 CMAIN = 2.5e-12                     # sensor bench model
 CPAR = 0.83e-12
 THD_LIMIT = 0.01
-KNEE = 0.001                        # the polynomial is fitted to the levels under this THD
+FIT_LEVEL_RMS = 0.5                 # the polynomial is fitted to the sweep's levels up to twice bench main's
 TONE_HZ = 1e3
 CX_HZ = 1e9                         # Cx is read from the OTA run here, above the fold pole
 MAIN_LEVEL_RMS = 0.25               # output level of bench main's THD
@@ -68,22 +68,23 @@ def pseudores_run(values, folder):
             "noise_ratio_db": 10 * math.log10(ratio)}
 
 
-def passives_run(values, level, cf_w, cf_l):
-    figures = blocks.run("passives.sp", values, {"vin_dc": level, "cf_w": cf_w, "cf_l": cf_l})
-    cf, c0 = blocks.need(figures, ["cf_pf", "c0_pf"], "passives")
+def passives_run(values, level, cf_w, cf_l, strip_length):
+    figures = blocks.run("passives.sp", values, {"vin_dc": level, "cf_w": cf_w, "cf_l": cf_l,
+                                                 "sense_l": strip_length})
+    cf, c0, strip = blocks.need(figures, ["cf_pf", "c0_pf", "strip_ohm"], "passives")
     if not (0.5 < cf < 10 and 0.5 < c0 < 10):
         raise ModelError(f"passives gave Cf {cf} pF and C0 {c0} pF, outside any sane range")
-    log(f"passives: Cf {cf:.4f} pF, C0 {c0:.4f} pF at code 10000")
-    return cf * 1e-12, c0 * 1e-12
+    log(f"passives: Cf {cf:.4f} pF, C0 {c0:.4f} pF at code 10000, sense strip {strip * 1e-3:.1f} kohm")
+    return cf * 1e-12, c0 * 1e-12, strip
 
 
 def ota_run(values, folder, devices, level, load):
     (Path(folder) / "ota_devices.spice").write_text(blocks.device_lines(devices))
     (Path(folder) / "ota_plain.spice").write_text(blocks.plain_lines(devices))
     figures = blocks.run("ota.sp", values, {"vin_dc": level, "cload": load})
-    names = ["out_cm", "out_dm", "i_pair", "i_fold", "i_bleed", "i_steer", "k", "r_sense", "r_out", "cm_supply",
+    names = ["out_cm", "out_dm", "i_pair", "i_fold", "i_bleed", "i_steer", "k", "r_out", "cm_supply",
              "tie_current", "out_cm0", "out_dm0", "pair0", "fold0", "bleed0", "steer0", "tie_current0", "a_dm0",
-             "r_out0"]
+             "r_out0", "cxcm_p_pf", "cxcm_n_pf"]
     result = dict(zip(names, blocks.need(figures, names, "ota")))
     vdd = float(values["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in values else None
     for suffix in ("", "0"):
@@ -111,6 +112,9 @@ def ota_run(values, folder, devices, level, load):
         if not 0 < result[f"cx_{side}"] < 10e-12:
             raise ModelError(f"the OTA run gives input {side} a capacitance of {result[f'cx_{side}']:.3g} F")
     result["noise"] = raw.read(Path(folder) / "ota_noise.raw")
+    common = blocks.plot(folder, "ota_cm_noise.raw", "Noise")
+    result["cm_frequency"] = blocks.vector(common, "frequency", "ota_cm_noise.raw").real
+    result["cm_density"] = blocks.vector(common, "onoise_spectrum", "ota_cm_noise.raw").real ** 2
     log(f"ota: k {result['k']:.3f} (pair {result['i_pair'] * 1e6:.2f} uA, fold {result['i_fold'] * 1e6:.2f} uA, "
         f"bleed {result['i_bleed'] * 1e6:.2f} uA, steer {result['i_steer'] * 1e6:.2f} uA), plain fold "
         f"{result['fold0'] * 1e6:.2f} uA, output common mode {result['out_cm']:.4f} V")
@@ -184,14 +188,15 @@ def figures():
     netlist = Path(values["SIGNOFF_NETLIST"]).read_text()
     devices = blocks.core_devices(netlist)
     roles = {}
-    for path, cell, nodes in devices:
+    for path, cell, nodes, _ in devices:
         name, _ = blocks.role(cell, nodes)
         roles[path] = {"steer": "bleed", "ncas": "cascode", "pcas": "cascode", "sense": "cmfb",
                        "detector": "other", "dummy": "other"}.get(name, name)
     cf_w, cf_l, wire = frame_values()
 
     pseudores = pseudores_run(values, folder)
-    cf, c0 = passives_run(values, pseudores["level"], cf_w, cf_l)
+    strip_length, strips = blocks.sense_strips(devices)
+    cf, c0, strip = passives_run(values, pseudores["level"], cf_w, cf_l, strip_length)
     side_p = CPAR + wire + pseudores["capacitance"]
     side_n = c0 + wire + pseudores["capacitance"]
     load = 2e-12 + cf * (side_n + 2e-12) / (cf + side_n + 2e-12)
@@ -205,6 +210,8 @@ def figures():
     cx_p, cx_n = ota["cx_p"], ota["cx_n"]
     input_p = CMAIN + side_p + cx_p
     input_n = side_n + cx_n
+    common_p = side_p + 1e-12 * ota["cxcm_p_pf"]
+    common_n = side_n + 1e-12 * ota["cxcm_n_pf"]
     grid = eq.band_grid()
     s = 2j * math.pi * grid
     beta = eq.differential_feedback(s, pseudores["resistance"], cf, input_p, input_n)
@@ -215,7 +222,9 @@ def figures():
     noise_frequency, densities = input_densities(ota, roles)
     referred = {name: eq.log_interpolate(grid, noise_frequency, density) for name, density in densities.items()}
     side = eq.pseudores_density(grid, pseudores["temperature"], pseudores["resistance"], cf)
+    conversion = eq.cm_to_dm(cf, cf, CMAIN + common_p, common_n)
     shaped = eq.output_noise(grid, closed, referred, side)
+    shaped["common_mode"] = conversion ** 2 * eq.log_interpolate(grid, ota["cm_frequency"], ota["cm_density"])
     powers = {name: eq.integrate(grid, density) for name, density in shaped.items()}
     closed_form = 2 * eq.pseudores_noise(pseudores["temperature"], pseudores["resistance"], cf)
     if abs(powers["pseudores"] / closed_form - 1) > 0.01:
@@ -224,7 +233,7 @@ def figures():
     transistor_noise = channel_run(values, folder)
     noise_error = abs(20 * math.log10(model_noise / transistor_noise))
 
-    gain_mid = eq.signal_gain(CMAIN, cf, side_p + cx_p, input_n)
+    gain_mid = eq.signal_gain(CMAIN, cf, common_p, common_n)
     if abs(20 * math.log10(gain_mid) - sweep["gain_db"]) > 0.1:
         raise ModelError(f"the model's midband gain is {20 * math.log10(gain_mid):.3f} dB against "
                          f"{sweep['gain_db']:.3f} dB of the loop run")
@@ -233,10 +242,10 @@ def figures():
     time, stimulus, output = sweep["time"], sweep["stimulus"], sweep["output"]
     levels, distortion = eq.sweep_levels(time, stimulus, output, TONE_HZ, len(eq.LEVELS_RMS))
     out_1pct = eq.level_at_thd(levels, distortion, THD_LIMIT)
-    below_knee = np.nonzero(np.cumprod(distortion < KNEE))[0]
-    if below_knee.size < 2:
-        raise ModelError(f"the sweep has fewer than two levels under {100 * KNEE:.2g}% THD to fit a polynomial")
-    last = below_knee[-1]
+    fitted = np.nonzero(np.asarray(eq.LEVELS_RMS) <= FIT_LEVEL_RMS)[0]
+    if fitted.size < 2 or np.any(distortion[fitted] >= THD_LIMIT):
+        raise ModelError(f"the sweep has no two levels up to {FIT_LEVEL_RMS} V rms under 1% THD to fit a polynomial")
+    last = fitted[-1]
     chosen = time < (last + 1) / TONE_HZ
     polynomial = eq.polynomial_transfer(stimulus[chosen], output[chosen])
     peak = float(np.max(np.abs(stimulus[chosen])))
@@ -252,13 +261,13 @@ def figures():
         f"{levels[last]:.3f} V rms gives {100 * thd_main:.4g}% at 250 mV rms")
 
     # current reduction
-    sense = ota["r_sense"]
+    sense = strips * strip
     gain_k = abs(ota["a_dm"][0])
     intrinsic_k = eq.intrinsic_gain(gain_k, ota["r_out"], sense)
     intrinsic_plain = eq.intrinsic_gain(ota["a_dm0"], ota["r_out0"], sense)
 
     # psrr of the nominal mismatch
-    psrr = eq.psrr_db(gain_mid, ota["cm_supply"], [eq.cm_to_dm(cf, cf, side_p + cx_p + CMAIN, input_n)])
+    psrr = eq.psrr_db(gain_mid, ota["cm_supply"], [conversion])
 
     result = {
         "dr_db": eq.dynamic_range_db(out_1pct, model_noise),
@@ -288,12 +297,14 @@ def figures():
         "cf_pf": cf * 1e12,
         "c0_pf": c0 * 1e12,
         "cx_pf": 0.5 * (cx_p + cx_n) * 1e12,
+        "cx_cm_pf": 0.5 * (ota["cxcm_p_pf"] + ota["cxcm_n_pf"]),
         "r_pseudo_gohm": pseudores["resistance"] * 1e-9,
         "r_sense_mohm": sense * 1e-6,
         "gain_db": 20 * math.log10(gain_mid),
         "gain_loop_db": sweep["gain_db"],
         "noise_gain": float(np.interp(3.0, np.log10(grid), np.abs(closed))),
         "psrr_c0_db": psrr,
+        "cm_to_dm": conversion,
     })
     if poly_1pct is not None:
         result["out_1pct_poly_vrms"] = poly_1pct

@@ -41,19 +41,20 @@ def subcircuits(text):
 
 
 def core_devices(text, top="core", path="xcore"):
-    """Every kit device under the core as (ngspice path, cell, nodes with the inner cell prefixes stripped)."""
+    """Every kit device under the core as (ngspice path, cell, nodes with the inner cell prefixes stripped,
+    parameters)."""
     cells = subcircuits(text)
     if top not in cells:
         raise ModelError(f"the netlist holds no subcircuit {top}")
     found = []
 
     def walk(cell, prefix):
-        for instance, nodes, child, _ in cells[cell]:
+        for instance, nodes, child, parameters in cells[cell]:
             if child in cells:
                 walk(child, f"{prefix}.{instance}")
             elif child.startswith("sky130_fd_pr__"):
                 plain = [re.sub(r"^x(ota|cmfb)_", "", node) for node in nodes]
-                found.append((f"{prefix}.{instance}", child, plain))
+                found.append((f"{prefix}.{instance}", child, plain, parameters))
     walk(top, path)
     if not found:
         raise ModelError(f"subcircuit {top} holds no kit device")
@@ -68,7 +69,8 @@ def role(cell, nodes):
         if match:
             side = match.group(1)
             break
-    if "res_high_po_0p35" in cell:
+    if "res_high_po_0p35" in cell or ("res_high_po" in cell and any(
+            node == "cms" or node.startswith("sense") for node in nodes)):
         return "sense", ""
     if "res_high_po" in cell:
         for net in nodes:
@@ -119,30 +121,36 @@ def inner(path, cell):
 
 
 def device_lines(devices):
-    """Control lines for the OTA deck: the p side's branch currents and one side's sense resistance."""
+    """Control lines for the OTA deck: the p side's branch currents and the multiplier of a fold device."""
     sums = {"pair": [], "fold": [], "bleed": [], "steer": []}
-    sense = []
-    for path, cell, nodes in devices:
+    for path, cell, nodes, _ in devices:
         name, side = role(cell, nodes)
         if name in sums and side == "p" and "fet" in cell:
             sums[name].append(f"abs(@{inner(path, cell)[0]}[id])")
-        if name == "sense":
-            sense += [f"@{element}[resistance]" for element in inner(path, cell)]
     missing = [name for name, terms in sums.items() if not terms]
-    if missing or not sense:
-        raise ModelError(f"the core has no device of role {', '.join(missing or ['sense'])}")
+    if missing:
+        raise ModelError(f"the core has no device of role {', '.join(missing)}")
     lines = [f"let i_{name} = {' + '.join(terms)}" for name, terms in sums.items()]
-    lines.append(f"let r_sense = ({' + '.join(sense)}) / 2")
-    fold = [inner(path, cell)[0] for path, cell, nodes in devices if role(cell, nodes)[0] == "fold"]
+    fold = [inner(path, cell)[0] for path, cell, nodes, _ in devices if role(cell, nodes)[0] == "fold"]
     lines.append(f"let fold_m = @{fold[0]}[m]")
     return "\n".join(lines) + "\n"
+
+
+def sense_strips(devices):
+    """Length of the cmfb's sense strips and their count on one side; every strip must have one length."""
+    lengths = [parameters.get("l") for _, cell, nodes, parameters in devices if role(cell, nodes)[0] == "sense"]
+    if not lengths or len(lengths) % 2:
+        raise ModelError(f"the core holds {len(lengths)} sense strips, not an even number of at least two")
+    if len(set(lengths)) != 1 or lengths[0] is None:
+        raise ModelError(f"the sense strips differ in length: {', '.join(sorted(set(map(str, lengths))))}")
+    return float(lengths[0]), len(lengths) // 2
 
 
 def plain_lines(devices, scale_variable="plain_scale"):
     """alter lines that scale the fold, mirror, cascode and load devices and their degeneration by the
     variable's value, so that they carry the pair's whole current."""
     lines = []
-    for path, cell, nodes in devices:
+    for path, cell, nodes, _ in devices:
         name, _ = role(cell, nodes)
         if name in ("fold", "mirror", "ncas", "pcas", "load"):
             lines += [f"alter @{element}[m] = ${scale_variable}" for element in inner(path, cell)]

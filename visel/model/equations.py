@@ -178,7 +178,7 @@ def amplitude_at_thd(transfer, target, high, steps=400):
     return 0.5 * (low + high)
 
 
-LEVELS_RMS = (0.25, 0.4, 0.5, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9, 1.0, 1.2)   # output levels of bench loop, V rms
+LEVELS_RMS = (0.25, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.1, 1.2)   # loop.sp, V rms
 
 
 def sweep_levels(time, stimulus, output, frequency, periods, points=512):
@@ -201,10 +201,11 @@ def sweep_levels(time, stimulus, output, frequency, periods, points=512):
 
 def level_at_thd(levels, distortion, target):
     """Output level at which the THD first rises through target, interpolated in log THD between the two
-    levels that bracket it."""
+    levels that bracket it. Where the loop collapses between them (the output falls), the last level under
+    the target is taken."""
     levels, distortion = np.asarray(levels, float), np.asarray(distortion, float)
-    if levels.size < 2 or levels.shape != distortion.shape or np.any(np.diff(levels) <= 0):
-        raise ModelError("the sweep's levels must rise, with a THD for each")
+    if levels.size < 2 or levels.shape != distortion.shape:
+        raise ModelError("the sweep needs at least two levels, with a THD for each")
     above = np.nonzero(distortion >= target)[0]
     if above.size == 0:
         raise ModelError(f"the THD stays under {100 * target:.3g}% up to {levels[-1]:.3g} V rms, so the sweep "
@@ -212,6 +213,10 @@ def level_at_thd(levels, distortion, target):
     index = above[0]
     if index == 0:
         raise ModelError(f"the THD is already {100 * distortion[0]:.3g}% at the lowest level of the sweep")
+    if np.any(np.diff(levels[:index]) <= 0):
+        raise ModelError("the sweep's output levels do not rise up to the level that passes the THD target")
+    if levels[index] <= levels[index - 1]:
+        return float(levels[index - 1])
     low, high = math.log(distortion[index - 1]), math.log(distortion[index])
     share = (math.log(target) - low) / (high - low)
     return float(levels[index - 1] + share * (levels[index] - levels[index - 1]))
