@@ -281,6 +281,171 @@ The extracted core against its schematic (signoff sim signoff/visel.toml, one be
 The extraction moves the tt gain by -0.001 dB, well inside the -0.20 dB to +0.15 dB left to it by the Cf and
 C0 corners, so Cf is unchanged.
 
+Model of errors and noise
+-------------------------
+
+The model (visel/model) is the closed loop of the thesis, H(s) = A(s)/(1 + beta(s) A(s)) with
+beta(s) = (1 + sRCf)/(1 + sR(Cf + C0 + Cx)) on each side (Differential read-out circuit for capacitive sensors,
+sections 3.2.1, 3.3 and 3.4), with every parameter taken from block runs at the corner it is given. It is the
+command bench ``model`` of signoff/visel.toml. Its decks are plain ngspice decks in benches/model, which the
+bench fills with signoff's header and netlist and runs one after the other in its own run folder, so nothing is
+shared with another bench or corner. A failed simulation, a missing figure or a garbled raw file stops the bench
+with a message and no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - Circuit
+     - What the model takes from it
+   * - pseudores.sp
+     - one pseudores at 0.5 vdd with a 1 uA sink, switches open, wells' rs and chain noise model as in bench
+       noise
+     - the input level, R from Re(Y) (1 Hz to 100 kHz, weighted by 1/f^2 over 20 Hz to 20 kHz, since that is
+       how it enters the output noise), the input capacitance, and its own .noise against 4kT Re(Y)
+   * - passives.sp
+     - a MIM of the frame's Cf geometry, the trim cell at code 10000 at the input level, one sense strip
+     - Cf, C0, and the sense resistance (strip times the strips of one side, read from the netlist)
+   * - ota.sp
+     - the core with biasgen, inputs tied to the opposite outputs at DC only, outputs held at 0.5 vdd at DC
+       by 1e9 H
+     - k from the branch currents, A(f) with its DC gain and two poles, Cx, the output resistance, the
+       common mode's supply gain at 217 Hz, the input-referred density of every device group, the output
+       common-mode noise, and the same gain and output resistance of the plain folded cascode
+   * - loop.sp
+     - core, biasgen, both pseudores, trim, Cf, sensor and SAR capacitors, without the start-up block
+     - the gain at 1 kHz (checked against the model's within 0.1 dB) and a 1 kHz tone stepped up one period a
+       level, 0.25 V to 1.2 V rms of output, for the THD of each level
+   * - channel_noise.sp
+     - the whole channel as in bench noise
+     - the transistor figure against which noise_error_db is taken
+
+The output noise is integrated from 20 Hz to 20 kHz and holds three parts:
+
+- Every device group of the core and biasgen, referred to the OTA input by |A|^2 of the same run and brought
+  out through |H|^2. The differential loop takes the mean of the two sides' beta.
+- Each pseudo-resistor as 4kTR rolled off above 1/(2 pi R Cf), which integrates to
+  (kT/Cf)(2/pi)[atan(20 kHz/f_low) - atan(20 Hz/f_low)] a side.
+- The output common-mode noise times the conversion 2(b - a)/(a + b), where a = Cf/(Cf + C0 side) and
+  b = Cf/(Cf + sensor side). It is nil when C0 matches the sensor and Cp. At ss_cold, where the MIM corner
+  moves C0 and not the sensor, it stands for the biasgen line of bench noise (3.74 uV there, 4.70 uV in the
+  model).
+
+Two input capacitances are used. For the OTA's own noise the gates move against quiet fold nodes, so Cx is the
+differential input capacitance above the fold pole (read at 1 GHz in ota.sp, 2.13 pF at tt). Below the fold
+pole the open-loop fold nodes follow the gates and the same reading gives 3.99 pF, which put the model 1.5 dB
+high at tt. For the signal and the common-mode conversion the inputs move together, the tail follows and Cx is
+the common-mode input capacitance at 1 kHz (0.09 pF at tt).
+
+The 1% THD output is interpolated in log THD between the two sweep levels around 1%. Where the loop collapses
+between them, so that the output falls, the last level under 1% is taken. A fifth-order polynomial is fitted
+to the sweep up to 0.5 V rms and evaluated at 250 mV rms for a comparison with main.thd_pct. PSRR is the common
+mode's supply gain times the sum of the conversions. The printed psrr_c0_db holds only the nominal C0 miss and
+the drawn asymmetry. Cf and device mismatch enter the same sum, and the model estimates neither.
+
+The plain folded cascode is the same core with the fixed and steered bleed off and the fold, mirror, cascode
+and load devices and their degeneration scaled by 1/(1-k) (``alter`` of their multipliers), so they carry the
+pair's whole current. The intrinsic gains take the sense resistors' conductance off the measured output
+conductance.
+
+Figures of ``signoff sim signoff/visel.toml model`` at each corner (model, with the extracted core in every
+block run; the transistor noise is the bench's own channel .noise, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Dynamic range (dr_db)
+     - 100.3 dB
+     - 94.9 dB
+     - 97.5 dB
+   * - Output noise, model (noise_model_uv)
+     - 8.80 uV
+     - 9.00 uV
+     - 14.14 uV
+   * - Output noise, channel .noise (noise_transistor_uv)
+     - 9.08 uV
+     - 9.10 uV
+     - 14.36 uV
+   * - noise_error_db
+     - 0.27 dB
+     - 0.10 dB
+     - 0.13 dB
+   * - Output at 1% THD (out_1pct_vrms)
+     - 0.906 V rms
+     - 0.500 V rms
+     - 1.058 V rms
+   * - THD at 250 mV rms, sweep
+     - 0.0020%
+     - 0.018%
+     - 0.0092%
+   * - THD at 250 mV rms, fifth order
+     - 0.0020%
+     - 0.0091%
+     - 0.019%
+   * - Output at 1% THD, fifth order
+     - not reached up to 1.42 V peak of stimulus
+     - 0.975 V rms
+     - 0.728 V rms
+   * - k
+     - 0.797
+     - 0.790
+     - 0.804
+   * - OTA gain with k and plain, loaded by the sense resistors
+     - 70.09 dB, 70.41 dB
+     - 71.00 dB, 71.41 dB
+     - 68.61 dB, 68.73 dB
+   * - OTA gain with k and plain, intrinsic
+     - 107.9 dB, 94.7 dB
+     - 106.5 dB, 93.9 dB
+     - 105.1 dB, 91.5 dB
+   * - Gain gained from k, loaded (k_gain_db) and intrinsic
+     - -0.31 dB, 13.1 dB
+     - -0.42 dB, 12.6 dB
+     - -0.12 dB, 13.5 dB
+   * - Midband gain, model and loop run
+     - -0.018 dB, -0.030 dB
+     - -0.715 dB, -0.721 dB
+     - 0.702 dB, 0.686 dB
+   * - PSRR at 217 Hz from the C0 miss alone (psrr_c0_db)
+     - 103 dB
+     - 67 dB
+     - 70 dB
+
+At tt the largest noise lines are the pair's flicker (7.3 uV), the bleed (2.6 uV), the pair's thermal noise
+(2.3 uV), the mirror (2.0 uV), the fold diode (1.8 uV) and the pseudo-resistors (1.8 uV). At ff_hot the
+pseudo-resistors lead (8.5 uV, R = 135 Gohm), and the common-mode line is 4.7 uV at ss_cold and 5.5 uV at
+ff_hot.
+
+What the runs show:
+
+- The sense resistors (4.4 Mohm a side at tt) load an output resistance of about 300 Mohm, so the loaded gain
+  is set by them. With the sense load the gain gained from k is slightly negative at every corner. The printed
+  gains and output resistances give the core 736 uS of effective transconductance with k and 802 uS plain at
+  tt, which outweighs the higher output resistance (4.34 Mohm against 4.13 Mohm). Without the sense load k gains 12.6 dB to 13.5 dB, close to
+  the 1/(1-k) of the thesis. The case for k rests on noise, as design review case 10 said.
+- At ss_cold the loop runs into the state with both outputs at vdd on the positive peaks of a 0.55 V rms
+  tone, while 0.50 V rms gives 0.11% THD, so the output at 1% THD lies between 0.50 V and 0.55 V rms. The
+  stretch row out_1pct (0.6 V rms) is not met there. The loop run has no start-up block, so no supervisor
+  restarts it.
+- The fifth-order polynomial reads the low-level THD of the sweep at tt but not its clipping: extrapolated
+  from 0.5 V rms it puts the 1% output well above the sweep's at tt and ss_cold and below it at ff_hot. Bench
+  main gives 0.0052% at tt (extracted core) and 0.0185% at worst at ss_cold, against 0.0020% and 0.0091% from
+  the polynomial. Bench main samples the whole channel with the SAR switch and holds the start-up block, which
+  the loop run does not.
+- Trim noise (0.2 uV in bench noise) and the start-up block are not in the model.
+
+The planted fault tests/faults/trim_bus_reversed.patch wires the trim bus to the trim cell in reverse bit
+order in spice/visel.spice, so the nominal code selects C0min and one unit. The model's passives run drives the
+trim cell directly and keeps the matched C0, while the channel's .noise sees the miss. Bench model on a patched
+copy (one ``signoff sim`` a corner, model against the extracted core) gives noise_error_db of 6.63 dB at tt
+(18.88 uV against 8.80 uV), 4.10 dB at ss_cold and 5.26 dB at ff_hot, against the row model_noise's 1.5 dB.
+``signoff run --only faults`` was not run to its end, because it first runs every row of the configuration on a
+clean copy.
+
 Benches
 -------
 

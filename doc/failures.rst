@@ -270,3 +270,63 @@ Restart while the tone plays
 - Open: with the restart about 0.6 ms after the event, too little of the 1 ms is left for a release slow enough
   to keep the tone, and design review V1 shows that no release schedule reaches 10 mV within 1 ms. Both rows
   stay in signoff/pending with their figures.
+
+Model noise high with the open-loop input capacitance
+-----------------------------------------------------
+
+- Failed: the model read 10.76 uV against 9.08 uV from the channel's .noise at tt (1.48 dB, bench model).
+- Cause: the OTA block run reads the pair's input capacitance open loop, where the fold nodes follow the
+  gates and multiply the gate-drain capacitance (3.99 pF at 1 kHz). In the closed loop the fold nodes stay
+  still.
+- Fix: Cx is read at 1 GHz, above the fold pole (2.13 pF at tt), and the model reads 8.80 uV (0.27 dB). The
+  signal gain and the common-mode conversion use the common-mode input capacitance instead (0.09 pF at tt),
+  since the tail follows the inputs there. With the 1 GHz value in the signal gain as well, the model's gain
+  was 0.79 dB at ff_hot against 0.69 dB of the loop run.
+
+Model noise low at ss_cold
+--------------------------
+
+- Failed: the model read 7.67 uV against 9.10 uV at ss_cold (1.48 dB, bench model).
+- Cause: the MIM corner moves C0 to 3.78 pF and not the sensor, so output common-mode noise from the bias
+  lines (bleed, tail and load mirrors of biasgen) turns into differential noise. Bench noise shows it as
+  3.74 uV of biasgen. The model had no such term.
+- Fix: ota.sp runs a .noise of the output common mode, and the model adds it times the conversion
+  2(b - a)/(a + b) of the two input halves (0.10 dB at ss_cold).
+
+Model's vcm stand-in defeated the vcm filter
+--------------------------------------------
+
+- Failed: the model gave 29 dB of PSRR at ff_hot from the C0 miss alone.
+- Cause: 1 Mohm from vcm to vcm_div, which the block runs used to set vcm in DC, made vcm follow the supply
+  at 217 Hz (common-mode supply gain 0.49).
+- Fix: 1e9 H in its place, a short in DC and open in band (supply gain 0.0044, 70 dB at ff_hot).
+
+Loop run lost its operating point
+---------------------------------
+
+- Failed: the closed-loop block run fell back on a transient operating point with the inputs at 0.59 V
+  instead of 0.39 V at tt, and once with both outputs near 0.26 V.
+- Cause: teraohm input nodes at gmin 1e-18, with vcm hanging on its own teraohm filter and no start-up block.
+- Fix: vcm and the outputs are held in DC by 1e9 H, and the first operating point is solved with the
+  fast-settle switches closed, then again with them open, so that each solution starts from the last. The bench
+  fails on a fall-back to a transient operating point.
+
+Sense resistance read from the resistor instances
+-------------------------------------------------
+
+- Failed: at ff_hot the sense resistance read from ngspice's resistor instances was lower than the core's
+  whole output resistance, so the intrinsic gain had no solution.
+- Cause: the instance value leaves out the temperature coefficient. The strip measured by its current reads
+  2.3% higher than the instance value at 70 C and 1.4% lower at 0 C, which agrees with that.
+- Fix: passives.sp measures one sense strip at the corner by its current (361 kohm at ff_hot, 400 kohm at
+  tt, 435 kohm at ss_cold).
+
+Loop collapse at ss_cold
+------------------------
+
+- Failed: row out_1pct (stretch, 0.6 V rms) at ss_cold: 0.50 V rms (bench model).
+- Cause: a 0.55 V rms tone throws the closed-loop block run into the state with both outputs at vdd on each
+  positive peak, while 0.50 V rms gives 0.11% THD. The run saves no input node, so the path is not confirmed.
+  The likely one is the common mode that the sensor puts on the inputs, which the pair's tail cannot follow
+  at 1.62 V and 0 C (design review case 11).
+- Open: no change to the circuit was made. The row is a stretch row.

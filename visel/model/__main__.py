@@ -19,6 +19,7 @@ FIT_LEVEL_RMS = 0.5                 # the polynomial is fitted to the sweep's le
 TONE_HZ = 1e3
 CX_HZ = 1e9                         # Cx is read from the OTA run here, above the fold pole
 MAIN_LEVEL_RMS = 0.25               # output level of bench main's THD
+DEAD_CHANNEL_DB = 6.0
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -84,9 +85,8 @@ def ota_run(values, folder, devices, level, load):
     figures = blocks.run("ota.sp", values, {"vin_dc": level, "cload": load})
     names = ["out_cm", "out_dm", "i_pair", "i_fold", "i_bleed", "i_steer", "k", "r_out", "cm_supply",
              "tie_current", "out_cm0", "out_dm0", "pair0", "fold0", "bleed0", "steer0", "tie_current0", "a_dm0",
-             "r_out0", "cxcm_p_pf", "cxcm_n_pf"]
+             "r_out0", "cxcm_p_pf", "cxcm_n_pf", "fold_m"]
     result = dict(zip(names, blocks.need(figures, names, "ota")))
-    vdd = float(values["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in values else None
     for suffix in ("", "0"):
         if abs(result[f"out_dm{suffix}"]) > 0.02:
             raise ModelError(f"the OTA run's outputs sit {result[f'out_dm{suffix}']:.3g} V apart, so its operating "
@@ -97,6 +97,8 @@ def ota_run(values, folder, devices, level, load):
                              "outputs do not balance by themselves")
     if not 0.6 < result["k"] < 0.95:
         raise ModelError(f"the OTA run gives k = {result['k']:.3f}, so the bleed is not working")
+    if abs(result["fold_m"] * (1 - result["k"]) - 1) > 0.01:
+        raise ModelError(f"the plain run's fold devices carry a multiplier of {result['fold_m']:.3g}, not 1/(1-k)")
     if result["bleed0"] + result["steer0"] > 0.02 * result["pair0"]:
         raise ModelError("the plain folded cascode run still bleeds current")
     if abs(result["fold0"] / result["pair0"] - 1) > 0.1:
@@ -171,8 +173,10 @@ def channel_run(values, folder):
     frequency = blocks.vector(data, "frequency", "channel_noise.raw").real
     output = blocks.vector(data, "onoise_spectrum", "channel_noise.raw").real
     signal = blocks.vector(data, "inoise_spectrum", "channel_noise.raw").real
+    # A channel in its second stable state passes almost nothing, while a trim or corner miss moves the gain by
+    # a few dB at most, and that the model must be judged on rather than refused.
     band_gain_db = float(np.mean(20 * np.log10(output / signal)))
-    if abs(band_gain_db) > 1.5:
+    if abs(band_gain_db) > DEAD_CHANNEL_DB:
         raise ModelError(f"the channel's noise run has an in-band transfer of {band_gain_db:.2f} dB, so its "
                          "operating point is not the working one")
     total = math.sqrt(eq.integrate(frequency, output ** 2))

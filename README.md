@@ -51,11 +51,11 @@ signoff/pending were not listed yet.
 | pm_cmfb | at least 45 deg | 62.47 deg | ff_hot | 62.47 to 64.61 | met in single runs after the fix |
 | startup | at most 1000 us | 26.34 us | tt | 21.34 to 26.34 | met |
 | startup_mm | at most 1000 us | 26.34 us | tt sample 2 | 21.34 to 26.34 | met |
-| dr_typ | at least 85 dB | | | | not measured |
-| model_noise | at most 1.5 dB | | | | not measured |
-| dr_worst | at least 85 dB | | | | not measured (stretch) |
-| out_1pct | at least 0.6 V | | | | not measured (stretch) |
-| k_gain | shown dB | | | | not measured (stretch) |
+| dr_typ | at least 85 dB | 100.3 dB | tt | 100.3 to 100.3 | met in single runs of bench model |
+| model_noise | at most 1.5 dB | 0.27 dB | tt | 0.10 to 0.27 | met in single runs of bench model |
+| dr_worst | at least 85 dB | 94.89 dB | ss_cold | 94.89 to 100.3 | met in single runs of bench model (stretch) |
+| out_1pct | at least 0.6 V | 0.4998 V | ss_cold | 0.4998 to 1.058 | not met at ss_cold in single runs (stretch) |
+| k_gain | shown dB | -0.4160 dB | ss_cold | -0.4160 to -0.1171 | shown in single runs of bench model (stretch) |
 | dc_inputs | at most 10 mV | 8.279 mV | ff_hot | 0.4408 to 8.279 | met |
 | headroom | at least 50 mV | 64.8 mV | ss_cold | 64.8 to 111.2 | met |
 | step_cm | at most 50 mV | 21.16 mV | tt | 10.65 to 21.16 | met |
@@ -79,7 +79,9 @@ signoff/pending were not listed yet.
 `signoff run signoff/core.toml` passes on the drawn core: no DRC error (Magic's full rules and the kit's KLayout
 deck), an LVS match of 70 devices and 16 ports, 52415 um2, and row core_noise at 14.32 uV at worst (ff_hot). The
 rows pm_main and pm_cmfb come from single `signoff sim signoff/visel.toml stability` runs at each corner after
-the .nodeset fix (extracted core), and dc_vcm from the same run of bench op at ss_cold.
+the .nodeset fix (extracted core), and dc_vcm from the same run of bench op at ss_cold. The model rows come
+from single `signoff sim signoff/visel.toml model` runs at each corner, after that signoff run (model, with the
+extracted core in its block runs; doc/architecture.rst). Bench model takes about 45 s of one core a corner.
 
 The offset rows of the events miss by far. A restart empties Cf while the tone plays, so the output keeps the
 stimulus of the moment the fast-settle switches open, and no reset can bring that under 10 mV within 1 ms
@@ -134,8 +136,8 @@ on signoff/visel.toml.
 | cells/ | xschem leaf cells: ota, cmfb, pseudores, startup, biasgen, trim |
 | spice/ | hand-written SPICE above the leaves: core (ota with cmfb) and the channel top visel with Cf and wire loads |
 | layout/ | the Magic script that draws the core, and the script that renders its picture |
-| benches/ | ngspice testbenches judged by signoff, and block testbenches in benches/blocks that no row reads |
-| visel/ | measurement code (raw reader, SAR samples, THD with drift, settling, recovery after events, noise groups) |
+| benches/ | ngspice testbenches judged by signoff, block testbenches in benches/blocks that no row reads, and the model's block decks in benches/model |
+| visel/ | measurement code (raw reader, SAR samples, THD with drift, settling, recovery after events, noise groups) and the model of errors and noise (visel/model, bench model) |
 | tests/ | known-answer tests of the measurement code; inputs written here are in tests/cases |
 | signoff/ | configuration, the locked limits, the pending list, and the crossing corners outside CI |
 | doc/ | design notes, design review, failures, noise checks, crossings, the layout picture |
