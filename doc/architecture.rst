@@ -377,7 +377,7 @@ block run; the transistor noise is the bench's own channel .noise, extracted cor
    * - Output at 1% THD (out_1pct_vrms)
      - 0.906 V rms
      - 0.500 V rms
-     - 1.058 V rms
+     - 1.057 V rms
    * - THD at 250 mV rms, sweep
      - 0.0020%
      - 0.018%
@@ -427,8 +427,8 @@ What the runs show:
   gains and output resistances give the core 736 uS of effective transconductance with k and 802 uS plain at
   tt, which outweighs the higher output resistance (4.34 Mohm against 4.13 Mohm). Without the sense load k gains 12.6 dB to 13.5 dB, close to
   the 1/(1-k) of the thesis. The case for k rests on noise, as design review case 10 said.
-- At ss_cold the loop runs into the state with both outputs at vdd on the positive peaks of a 0.55 V rms
-  tone, while 0.50 V rms gives 0.11% THD, so the output at 1% THD lies between 0.50 V and 0.55 V rms. The
+- At ss_cold the loop runs into the state with both outputs at vdd on the positive peaks of a 0.525 V rms
+  tone, while 0.50 V rms gives 0.11% THD, so the output at 1% THD lies between 0.50 V and 0.525 V rms. The
   stretch row out_1pct (0.6 V rms) is not met there. The loop run has no start-up block, so no supervisor
   restarts it.
 - The fifth-order polynomial reads the low-level THD of the sweep at tt but not its clipping: extrapolated

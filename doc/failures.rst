@@ -325,7 +325,7 @@ Loop collapse at ss_cold
 ------------------------
 
 - Failed: row out_1pct (stretch, 0.6 V rms) at ss_cold: 0.50 V rms (bench model).
-- Cause: a 0.55 V rms tone throws the closed-loop block run into the state with both outputs at vdd on each
+- Cause: a 0.525 V rms tone throws the closed-loop block run into the state with both outputs at vdd on each
   positive peak, while 0.50 V rms gives 0.11% THD. The run saves no input node, so the path is not confirmed.
   The likely one is the common mode that the sensor puts on the inputs, which the pair's tail cannot follow
   at 1.62 V and 0 C (design review case 11).

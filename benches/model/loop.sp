@@ -35,13 +35,14 @@ cwireinn inn 0 {cwire_in}
 * turns a level into the stimulus peak.
 vlevel level 0 pwl(0 {0.25 * stim_scale} 0.999m {0.25 * stim_scale} 1m {0.4 * stim_scale}
 + 1.999m {0.4 * stim_scale} 2m {0.45 * stim_scale} 2.999m {0.45 * stim_scale} 3m {0.5 * stim_scale}
-+ 3.999m {0.5 * stim_scale} 4m {0.55 * stim_scale} 4.999m {0.55 * stim_scale} 5m {0.6 * stim_scale}
-+ 5.999m {0.6 * stim_scale} 6m {0.65 * stim_scale} 6.999m {0.65 * stim_scale} 7m {0.7 * stim_scale}
-+ 7.999m {0.7 * stim_scale} 8m {0.75 * stim_scale} 8.999m {0.75 * stim_scale} 9m {0.8 * stim_scale}
-+ 9.999m {0.8 * stim_scale} 10m {0.85 * stim_scale} 10.999m {0.85 * stim_scale} 11m {0.9 * stim_scale}
-+ 11.999m {0.9 * stim_scale} 12m {0.95 * stim_scale} 12.999m {0.95 * stim_scale} 13m {1.0 * stim_scale}
-+ 13.999m {1.0 * stim_scale} 14m {1.1 * stim_scale} 14.999m {1.1 * stim_scale} 15m {1.2 * stim_scale}
-+ 15.999m {1.2 * stim_scale})
++ 3.999m {0.5 * stim_scale} 4m {0.525 * stim_scale} 4.999m {0.525 * stim_scale} 5m {0.55 * stim_scale}
++ 5.999m {0.55 * stim_scale} 6m {0.575 * stim_scale} 6.999m {0.575 * stim_scale} 7m {0.6 * stim_scale}
++ 7.999m {0.6 * stim_scale} 8m {0.65 * stim_scale} 8.999m {0.65 * stim_scale} 9m {0.7 * stim_scale}
++ 9.999m {0.7 * stim_scale} 10m {0.75 * stim_scale} 10.999m {0.75 * stim_scale} 11m {0.8 * stim_scale}
++ 11.999m {0.8 * stim_scale} 12m {0.85 * stim_scale} 12.999m {0.85 * stim_scale} 13m {0.9 * stim_scale}
++ 13.999m {0.9 * stim_scale} 14m {0.95 * stim_scale} 14.999m {0.95 * stim_scale} 15m {1.0 * stim_scale}
++ 15.999m {1.0 * stim_scale} 16m {1.1 * stim_scale} 16.999m {1.1 * stim_scale} 17m {1.2 * stim_scale}
++ 17.999m {1.2 * stim_scale})
 bstim tone 0 v=v(level) * sin(2 * pi * {stim_hz} * time)
 vstim stim tone dc 0 ac 1
 cmain stim inp 2.5p
@@ -81,7 +82,7 @@ print loop_gain_db
 
 * SWEEP
 save v(outp) v(outn) v(stim) v(inp) v(inn)
-tran 1u 16m 0 1u
+tran 1u 18m 0 1u
 let loop_in_cm = (v(inp) + v(inn)) / 2
 meas tran in_cm_start find loop_in_cm at=0
 write loop.raw v(outp) v(outn) v(stim)

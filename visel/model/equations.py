@@ -178,7 +178,8 @@ def amplitude_at_thd(transfer, target, high, steps=400):
     return 0.5 * (low + high)
 
 
-LEVELS_RMS = (0.25, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.1, 1.2)   # loop.sp, V rms
+LEVELS_RMS = (0.25, 0.4, 0.45, 0.5, 0.525, 0.55, 0.575, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.1,
+              1.2)             # output levels of benches/model/loop.sp, V rms
 
 
 def sweep_levels(time, stimulus, output, frequency, periods, points=512):

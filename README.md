@@ -54,7 +54,7 @@ signoff/pending were not listed yet.
 | dr_typ | at least 85 dB | 100.3 dB | tt | 100.3 to 100.3 | met in single runs of bench model |
 | model_noise | at most 1.5 dB | 0.27 dB | tt | 0.10 to 0.27 | met in single runs of bench model |
 | dr_worst | at least 85 dB | 94.89 dB | ss_cold | 94.89 to 100.3 | met in single runs of bench model (stretch) |
-| out_1pct | at least 0.6 V | 0.4998 V | ss_cold | 0.4998 to 1.058 | not met at ss_cold in single runs (stretch) |
+| out_1pct | at least 0.6 V | 0.4998 V | ss_cold | 0.4998 to 1.057 | not met at ss_cold in single runs (stretch) |
 | k_gain | shown dB | -0.4160 dB | ss_cold | -0.4160 to -0.1171 | shown in single runs of bench model (stretch) |
 | dc_inputs | at most 10 mV | 8.279 mV | ff_hot | 0.4408 to 8.279 | met |
 | headroom | at least 50 mV | 64.8 mV | ss_cold | 64.8 to 111.2 | met |
