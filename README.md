@@ -81,7 +81,7 @@ deck), an LVS match of 70 devices and 16 ports, 52415 um2, and row core_noise at
 rows pm_main and pm_cmfb come from single `signoff sim signoff/visel.toml stability` runs at each corner after
 the .nodeset fix (extracted core), and dc_vcm from the same run of bench op at ss_cold. The model rows come
 from single `signoff sim signoff/visel.toml model` runs at each corner, after that signoff run (model, with the
-extracted core in its block runs; doc/architecture.rst). Bench model takes about 45 s of one core a corner.
+extracted core in its block runs; doc/architecture.rst). Bench model takes 43 s to 56 s of one core a corner.
 
 The offset rows of the events miss by far. A restart empties Cf while the tone plays, so the output keeps the
 stimulus of the moment the fast-settle switches open, and no reset can bring that under 10 mV within 1 ms
