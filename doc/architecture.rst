@@ -426,7 +426,8 @@ What the runs show:
   is set by them. With the sense load the gain gained from k is slightly negative at every corner. The printed
   gains and output resistances give the core 736 uS of effective transconductance with k and 802 uS plain at
   tt, which outweighs the higher output resistance (4.34 Mohm against 4.13 Mohm). Without the sense load k
-  gains 12.6 dB to 13.5 dB, close to the 1/(1-k) of the thesis. The case for k rests on noise, as design review case 10 said.
+  gains 12.6 dB to 13.5 dB, close to the 1/(1-k) of the thesis. The case for k rests on noise, as design
+  review case 10 said.
 - At ss_cold the loop runs into the state with both outputs at vdd on the positive peaks of a 0.525 V rms
   tone, while 0.50 V rms gives 0.11% THD, so the output at 1% THD lies between 0.50 V and 0.525 V rms. The
   stretch row out_1pct (0.6 V rms) is not met there. The loop run has no start-up block, so no supervisor
