@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import raw
+from .. import measure, raw
 from . import blocks
 from . import equations as eq
 from .equations import ModelError
@@ -206,7 +206,7 @@ def figures():
     load = 2e-12 + cf * (side_n + 2e-12) / (cf + side_n + 2e-12)
     ota = ota_run(values, folder, devices, pseudores["level"], load)
 
-    # closed loop: input capacitance, then the sweep at the nominal gain
+    # closed loop at the nominal gain
     nominal = eq.signal_gain(CMAIN, cf, side_p, side_n)
     sweep = sweep_run(values, folder, cf_w, cf_l, wire, math.sqrt(2) / nominal, pseudores["level"])
 
@@ -318,7 +318,7 @@ def figures():
 def main():
     try:
         values = figures()
-    except (ModelError, raw.RawError, OSError) as error:
+    except (ModelError, measure.MeasureError, raw.RawError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
     for name, value in values.items():
