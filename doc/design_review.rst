@@ -494,14 +494,15 @@ cases came after the design, from the runs, and not from a review of a plan.
        room. The fold nodes collapse, both outputs swing to the rails for about 12 us, and the inputs lose their
        charge at 0 V, so 293.9 mV of offset stays. No restart fires.
      - blocks step_offset at ss_cold
-     - Not fixed. An lvt pair meets the offset (9.5 mV) but sits in triode (THD 3.2%). A pair with more room
-       needs lower fold nodes, a change of the drawn core.
+     - Not fixed. An lvt pair meets the offset (9.5 mV) but sits in triode (THD 3.2%). Regular-threshold
+       followers leave 14.6 mV but take the follower sinks out of saturation. A pair with more room needs lower
+       fold nodes, a change of the drawn core.
      - row step_offset; doc/failures.rst
    * - E2
      - Clipping at ff_hot moves the inputs off virtual ground, and the chains lose 19 mV of charge from Cf. No
        restart fires.
      - blocks clip_offset at ff_hot
-     - Not fixed. Longer chains did not simulate.
+     - Not fixed. Longer chains did not simulate, and regular-threshold followers leave 16.7 mV.
      - row clip_offset; doc/failures.rst
    * - E3
      - The stuck-output detector takes about 600 us, so a restart after a pressure step leaves under 0.4 ms of the

@@ -238,6 +238,12 @@ Supply step at ss_cold empties the inputs
 - Attempt 2: lvt input pair (pfet_01v8_lvt in place of pfet_01v8, schematic core, supply_step at ss_cold). The
   step then left 9.5 mV, but the pair sat in triode at the fold nodes' level, so THD was 3.2% before the step
   and the gain -1.2 dB. Not kept. A lower-threshold pair needs lower fold nodes, a change of the core.
+- Attempt 3: regular-threshold followers (nfet_01v8 in place of nfet_01v8_lvt in pseudores, same size), which
+  put the inputs about 0.14 V lower. The step then left 14.6 mV at ss_cold, 0.54 mV at tt and 14.5 mV at
+  ff_hot, and bench main at ss_cold gave 170 mV of tail headroom and 0.013% THD. But the follower sinks left
+  saturation in the tone's troughs (headroom -13.3 mV against the 50 mV of row headroom, main at ss_cold), so
+  the change was not kept. The tail and the follower sinks share the room at ss_cold, and neither follower
+  leaves both 50 mV.
 - Open: the row stays in signoff/pending with its figure.
 
 Clipping at ff_hot leaves offset
@@ -249,6 +255,8 @@ Clipping at ff_hot leaves offset
   junctions conduct unevenly at 70 C, so charge is lost from Cf.
 - Attempt 2: four and five chain devices in each pseudo-resistor, for less voltage on each device. Neither run
   finished: ngspice stopped with a time step too small during start-up at ff_hot (clip), so no figure came of it.
+- Attempt 3: the regular-threshold followers of the supply-step entry above. Clip at ff_hot then left 16.7 mV,
+  and the follower sinks lost their headroom at ss_cold, so the change was not kept.
 - Open: the row stays in signoff/pending with its figure.
 
 Restart while the tone plays
