@@ -4,9 +4,14 @@ CELLS    := ota cmfb pseudores startup biasgen trim
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/cells/%.spice) build/cells/core.spice
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   ?= $(VENV)/bin/python
 
-.PHONY: all netlist layout picture test signoff check typical ramp crossings known-answers pending clean
+# The benches' post scripts run as python3 -m visel... and import spicelib, so every target that simulates finds
+# the virtual environment's python3 first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all netlist layout picture test signoff check typical ramp crossings known-answers datasheet pending clean
 all: netlist layout
 
 netlist: $(NETLISTS)
@@ -35,16 +40,21 @@ build/cells/%.spice: cells/%.sch
 	sed -i -e '/^\.subckt /{:more' -e 'n;s/^\*+/+/;t more' -e '}' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*" >&2; exit 1; }
 
-test: netlist
+$(VENV)/installed: requirements.txt
+	test -x $(VENV)/bin/python || python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+test: netlist $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: netlist layout $(VENV)/installed
 	signoff run signoff/core.toml
 	signoff run signoff/visel.toml
 
 check: test signoff
 
-typical: netlist layout
+typical: netlist layout $(VENV)/installed
 	@for bench in ac noise main psrr stability startup supply; do \
 	  signoff sim signoff/visel.toml $$bench --corner tt || exit 1; done
 
@@ -56,14 +66,14 @@ RAMPS     := tt ss_cold ff_hot
 CROSSINGS := ss_cold_1v62 ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high
 SHORTEST  := op ac noise psrr stability startup main
 
-ramp: netlist layout
+ramp: netlist layout $(VENV)/installed
 	@mkdir -p $(OUTSIDE)
 	printf '%s\n' $(RAMPS) | xargs -P 2 -I{} sh -c \
 	  'signoff sim signoff/visel.toml ramp --corner {} --out $(OUTSIDE)/ramp-{} > $(OUTSIDE)/ramp-{}.log 2>&1; \
 	   status=$$?; echo "ramp {}: exit $$status"; head -n 1 $(OUTSIDE)/ramp-{}.log; exit $$status'
 
 # Each block's shortest bench once at each crossing: nominal devices, no mismatch samples
-crossings: netlist layout
+crossings: netlist layout $(VENV)/installed
 	@mkdir -p $(OUTSIDE)
 	for corner in $(CROSSINGS); do for bench in $(SHORTEST); do echo $$bench $$corner; done; done | \
 	xargs -P 2 -L 1 sh -c \
@@ -71,9 +81,28 @@ crossings: netlist layout
 	   status=$$?; echo "$$0 $$1: exit $$status"; head -n 1 $(OUTSIDE)/$$0-$$1.log; exit $$status'
 
 # Known-answer noise benches, recorded in doc/noise_checks.rst
-known-answers: netlist
+known-answers: netlist $(VENV)/installed
 	signoff sim signoff/visel.toml ka_pair_noise --corner tt --out $(OUTSIDE)/ka_pair_noise
 	signoff sim signoff/visel.toml ka_pseudores_noise --corner tt --out $(OUTSIDE)/ka_pseudores_noise
+
+# Runs behind doc/datasheet.rst and its plots, two at a time: the transfer, noise, SAR tracking and trim
+# capacitance at the three corners, 20 mismatch samples of psrr (with the DC offset) at each, and the THD sweeps
+# at ss_cold, the worst corner of row thd. About 17 minutes on 2 cores. A sweep point whose channel restarted
+# fails its run, and the sweeps go on so that the datasheet can list it.
+SHEET   := $(OUTSIDE)/sheet
+CORNERS := tt,ss_cold,ff_hot
+LEVELS  := 0.0707,0.1414,0.25,0.35355,0.495,0.594,0.7071
+TONES   := 20,50,100,200,500,1000,2000,5000,10000,20000
+
+datasheet: netlist layout $(VENV)/installed
+	@mkdir -p $(SHEET)
+	signoff sim signoff/visel.toml ac noise tracking psrr trim_cap --corner $(CORNERS) -j 2 --out $(SHEET)/corners \
+	  > $(SHEET)/corners.log 2>&1 || { tail -n 20 $(SHEET)/corners.log; exit 1; }
+	signoff sim signoff/visel.toml tone --corner ss_cold --at stim_peak=$(LEVELS) -j 2 --out $(SHEET)/levels \
+	  > $(SHEET)/levels.log 2>&1 || echo "some runs of the level sweep failed; tools/datasheet.py lists them"
+	signoff sim signoff/visel.toml tone --corner ss_cold --at stim_hz=$(TONES) -j 2 --out $(SHEET)/tones \
+	  > $(SHEET)/tones.log 2>&1 || echo "some runs of the frequency sweep failed; tools/datasheet.py lists them"
+	$(PYTHON) tools/datasheet.py $(SHEET) doc
 
 pending:
 	@cat signoff/pending

@@ -17,5 +17,6 @@ meas ac gain_1k_db find gain_db at=1k
 let corner_db = gain_1k_db - 3
 meas ac f_low_hz when gain_db=corner_db rise=1
 meas ac f_high_hz when gain_db=corner_db fall=last
+write ac.raw v(outp) v(outn)
 .endc
 .end

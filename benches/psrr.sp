@@ -11,6 +11,13 @@ xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
 set frame = xdut.xframe
 .include $ROOT/benches/kit_fixes.spice
 .include $ROOT/benches/steer.spice
+
+* DC offset of the differential output before trim, from the last steering op, for the datasheet. No row reads
+* it. The common mode goes with it, since a sample in the second stable state must not count.
+let vout_offset_mv = 1e3 * (v(outp) - v(outn))
+let vout_cm_error_mv = 1e3 * ((v(outp) + v(outn)) / 2 - 0.5 * v(vdd))
+print vout_offset_mv vout_cm_error_mv
+
 ac lin 1 217 217
 set first = "$curplot"
 let signal = mag(v(outp) - v(outn))

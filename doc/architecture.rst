@@ -311,7 +311,7 @@ with real edges, and every bench runs at the nominal trim code.
      - gain_db, thd_pct, drift_mv_per_ms, headroom_min_mv and each stack's margin
    * - psrr
      - AC at 217 Hz, 10 mV on vdd, against the signal gain, 20 mismatch samples a corner
-     - psrr_217_db
+     - psrr_217_db, and the DC output offset and common mode of each sample for the datasheet
    * - stability
      - loop gain by Tian's method, differential loop opened at the OTA inputs and common-mode loop at the
        steered bleed gates, SAR switch closed and open. With ``--at settle_phase=1`` the fast-settle switches
@@ -339,6 +339,12 @@ with real edges, and every bench runs at the nominal trim code.
    * - clip
      - transient, the tone ramped from full scale to 1 V rms of output over 3 ms, then back to full scale
      - the same figures, 1 ms to 2 ms after the ramp
+   * - tone (outside CI)
+     - transient from power-down, a tone of any level and frequency, SAR switch held closed
+     - gain_db, thd_pct and out_rms_mv of the continuous output over four whole periods (doc/datasheet.rst)
+   * - tracking (outside CI)
+     - transient, full-scale tone, SAR clocked, 30 cycles around the tone's peak at a 5 ns step
+     - track_needed_ns, track_error_uv, injection_uv (doc/datasheet.rst)
 
 The event benches compare one tone period of SAR samples before the event with one period 1 ms after it
 (visel/recovery.py). The common-mode error is the worst sample against 0.5 times the supply of that window.

@@ -270,3 +270,22 @@ Restart while the tone plays
 - Open: with the restart about 0.6 ms after the event, too little of the 1 ms is left for a release slow enough
   to keep the tone, and design review V1 shows that no release schedule reaches 10 mV within 1 ms. Both rows
   stay in signoff/pending with their figures.
+
+Restart on a full-scale tone at ss_cold
+---------------------------------------
+
+- Failed: with a tone of 0.25 V rms stimulus (230 mV rms of output) at ss_cold, the channel restarted at 100 Hz
+  and 200 Hz, and with 0.35 V rms at 1 kHz (bench tone, SAR held in tracking, extracted core, make datasheet). At
+  200 Hz the restart came after about 27 ms of the tone. At 1 kHz and 0.35 V rms the restart stored 380 mV on
+  Cf, and about 0.45 ms later both outputs went to vdd (the second stable state, fold_ok and alarm high) and
+  stayed there for the last 2 ms of the record with the restart latch reset. The same sweep passed at 20 Hz,
+  50 Hz and 500 Hz to 20 kHz, and at 0.42 V rms and 0.5 V rms at 1 kHz.
+- Cause: at ss_cold the output common mode is 0.807 V and the full-scale tone takes each output down to about
+  0.64 V, under the stuck-output detector's 0.4 vdd (0.648 V). A run with the supervisor's nodes saved (200 Hz)
+  shows its filter charging a little on each negative peak and not draining between them, until it fires. At
+  1 kHz and 0.35 V rms the latch was set while the detector's comparator output (low_out) crossed 0.62 V slowly
+  as an output passed 0.4 vdd, with the filter still at 0 V. After a restart that stores several hundred mV the
+  supervisor did not bring the channel out of the second stable state.
+- Fix: none in this tree. The detector's threshold and filter, and the latch's input, belong to the startup
+  cell. The rows thd, main and clip do not show it, since they run at 1 kHz with the SAR clocked and the clip
+  bench ramps through the threshold quickly. The case is open in signoff/pending.

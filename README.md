@@ -25,6 +25,9 @@ and loads carry only 1-k of it and add less noise.
 
 ## Results
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, every figure
+with its run, the offset and PSRR before trim, the SAR tracking that the channel needs, and the main curves.
+
 Figures from one `signoff run signoff/visel.toml` (signoff 1.6c, 8 cores, 50 minutes) in the work tree after the
 recovery supervisor was merged, at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V,
 70 C, res and cap low), with 20 mismatch samples a corner for psrr and 5 at tt for startup_mm. Every row judged
@@ -114,10 +117,15 @@ On a fresh machine with the kit under $PDK_ROOT, xschem, Magic, ngspice and sign
 | outside CI: 10 ms supply ramp, enable 100 us after it, at tt, ss_cold and ff_hot | `make ramp` |
 | outside CI: each block's shortest bench at the specification's crossings | `make crossings` |
 | outside CI: known-answer noise benches | `make known-answers` |
+| outside CI: the runs and plots of doc/datasheet.rst, about 17 minutes on 2 cores | `make datasheet` |
 | the core's layout (build/layout/core.gds) | `make layout` |
 | outside CI: the picture doc/core_layout.png | `make picture` |
 | outside CI: branch currents and k on the schematic core | `signoff sim signoff/visel.toml currents --corner tt --schematic` |
 | outside CI: one block bench at one corner | `signoff sim signoff/visel.toml pseudores_op --corner ff_hot` |
+
+Every make target that simulates first builds build/venv from requirements.txt and puts it first on PATH,
+because the benches' post scripts import spicelib. A `signoff sim` typed by hand needs `build/venv/bin` on PATH
+as well.
 
 The test command is `make check`: the pytest known-answer tests of the measurement code, then
 `signoff run` on signoff/core.toml and signoff/visel.toml. signoff is a tool this project needs and does not contain. Its last line is
@@ -135,8 +143,14 @@ on signoff/visel.toml.
 | spice/ | hand-written SPICE above the leaves: core (ota with cmfb) and the channel top visel with Cf and wire loads |
 | layout/ | the Magic script that draws the core, and the script that renders its picture |
 | benches/ | ngspice testbenches judged by signoff, and block testbenches in benches/blocks that no row reads |
-| visel/ | measurement code (raw reader, SAR samples, THD with drift, settling, recovery after events, noise groups) |
+| visel/ | measurement code (raw reader, SAR samples, THD with drift, settling, recovery after events, noise groups, continuous THD, SAR tracking) |
 | tests/ | known-answer tests of the measurement code; inputs written here are in tests/cases |
 | signoff/ | configuration, the locked limits, the pending list, and the crossing corners outside CI |
 | doc/ | design notes, design review, failures, noise checks, crossings, the layout picture |
-| tools/ | the schematic writer of the six leaf cells |
+| tools/ | the schematic writer of the six leaf cells, and the script behind the datasheet's figures and plots |
+
+The raw reader (visel/raw.py) reads ngspice's raw files through spicelib's RawRead, which handles binary and
+ASCII files, complex AC vectors, noise spectra and several plots in one file. The project's wrapper keeps its
+own errors for a missing, empty, cut or garbled file and for values that are not finite, because RawRead
+returns no plot at all for an empty file or a header without data. spicelib is GPL-3.0 and is used only by these
+scripts, never in the IP.
