@@ -98,7 +98,7 @@ Two runs give the figures. "datasheet" is one ``make datasheet`` on this tree, w
 README's results, with the phase margins from the single stability runs recorded there. In both, the drawn core
 (ota and cmfb) is simulated from its extraction (capacitance only) inside a frame that is still schematic
 (pseudo-resistors, trim, biasgen and startup with estimated wire loads). signoff's own tables call every such run
-"schematic". No figure here comes from the model.
+"schematic". The model's rows come from bench model, as said under the table.
 
 .. list-table::
    :header-rows: 1
@@ -196,31 +196,34 @@ README's results, with the phase margins from the single stability runs recorded
      - datasheet, tracking
    * - Dynamic range at tt, output at 1 % THD over the noise
      - at least 85 dB
-     - model pending
+     - 100.3 dB (tt)
      -
      - model
    * - Model against transistors, integrated noise
      - at most 1.5 dB
-     - model pending
-     -
+     - 0.27 dB (tt)
+     - 0.10 to 0.27 dB
      - model
    * - Dynamic range at every corner (stretch)
      - at least 85 dB
-     - model pending
-     -
+     - 94.9 dB (ss_cold)
+     - 94.9 to 100.3 dB
      - model
    * - Output at 1 % THD (stretch)
      - at least 0.6 V rms
-     - model pending
-     -
+     - 0.50 V rms (ss_cold), not met
+     - 0.50 to 1.06 V rms
      - model
    * - OTA gain gained from k (shown)
      -
-     - model pending
-     -
+     - -0.42 dB (ss_cold) loaded, 12.6 dB intrinsic
+     - -0.42 to -0.12 dB loaded
      - model
 
-The model's rows wait for the Python model, which is not part of this tree yet.
+The model's rows come from single ``signoff sim signoff/visel.toml model`` runs at each corner, whose block
+runs simulate the extracted core (doc/architecture.rst). Loaded by the cmfb's sense resistors, the OTA gains
+nothing from k. The 1 % THD output at ss_cold is set by the collapse into the second stable state between
+0.50 V and 0.525 V rms of output.
 
 Gain and phase
 ~~~~~~~~~~~~~~
