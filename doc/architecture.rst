@@ -42,8 +42,9 @@ must last at least 10 us. enable tied to vdd is not supported.
 Blocks
 ------
 
-Each block is one xschem leaf cell. spice/core.spice joins the ota and its cmfb into the core, which is drawn
-in Magic and is a leaf of its own for sign-off (its schematic, build/cells/core.spice, holds both cells).
+Each block is one xschem leaf cell, drawn in cells/ and netlisted by ``make netlist`` into build/cells/.
+spice/core.spice joins the ota and its cmfb into the core, which is drawn in Magic and is a leaf of its own for
+sign-off (its schematic, build/cells/core.spice, holds both cells).
 spice/visel.spice holds the channel top: the core and a frame with everything around it (Cf, the two
 pseudores, trim, biasgen, startup and the estimated wire loads between them). The frame exists so that a
 loop-gain bench can open the differential loop at the OTA inputs without a probe inside the IP. Every channel

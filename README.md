@@ -114,6 +114,7 @@ On a fresh machine with the kit under $PDK_ROOT, xschem, Magic, ngspice and sign
 | outside CI: 10 ms supply ramp, enable 100 us after it, at tt, ss_cold and ff_hot | `make ramp` |
 | outside CI: each block's shortest bench at the specification's crossings | `make crossings` |
 | outside CI: known-answer noise benches | `make known-answers` |
+| the leaf netlists from cells/*.sch (build/cells/) | `make netlist` |
 | the core's layout (build/layout/core.gds) | `make layout` |
 | outside CI: the picture doc/core_layout.png | `make picture` |
 | outside CI: branch currents and k on the schematic core | `signoff sim signoff/visel.toml currents --corner tt --schematic` |
@@ -131,7 +132,7 @@ on signoff/visel.toml.
 
 | Path | Contents |
 |---|---|
-| cells/ | xschem leaf cells: ota, cmfb, pseudores, startup, biasgen, trim |
+| cells/ | the xschem schematics of the six leaf cells (ota, cmfb, pseudores, startup, biasgen, trim), which are the sources of their netlists |
 | spice/ | hand-written SPICE above the leaves: core (ota with cmfb) and the channel top visel with Cf and wire loads |
 | layout/ | the Magic script that draws the core, and the script that renders its picture |
 | benches/ | ngspice testbenches judged by signoff, and block testbenches in benches/blocks that no row reads |
@@ -139,4 +140,3 @@ on signoff/visel.toml.
 | tests/ | known-answer tests of the measurement code; inputs written here are in tests/cases |
 | signoff/ | configuration, the locked limits, the pending list, and the crossing corners outside CI |
 | doc/ | design notes, design review, failures, noise checks, crossings, the layout picture |
-| tools/ | the schematic writer of the six leaf cells |
