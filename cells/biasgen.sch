@@ -25,10 +25,10 @@ N -200 1000 5400 1000 {lab=vss}
 
 T {ENABLE} -100 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -970 0 0 {name=MENP W=1 L=0.15 nf=1}
-T {enable inverter} 40 -960 0 0 0.2 0.2 {}
+T {enable inverter} 100 -975 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -970 0 1 {name=l1 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -860 0 0 {name=MENN W=0.5 L=0.15 nf=1}
-T {enable inverter} 40 -850 0 0 0.2 0.2 {}
+T {enable inverter} 100 -865 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -860 0 1 {name=l2 lab=vss}
 N -20 -970 -20 -860 {lab=en}
 N 20 -940 20 -890 {lab=en_b}
@@ -41,7 +41,7 @@ N 380 -700 380 -530 {lab=iref}
 N 380 -700 1100 -700 {lab=iref}
 C {lab_wire.sym} 740 -700 0 0 {name=l4 lab=iref}
 C {sky130_fd_pr/nfet_01v8.sym} 360 -500 0 0 {name=MREFSW W=2 L=0.15 nf=1}
-T {blocks iref when off} 400 -470 0 0 0.2 0.2 {}
+T {blocks iref when off} 460 -505 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 -500 0 0 {name=l5 lab=en}
 C {lab_pin.sym} 380 -500 0 1 {name=l6 lab=vss}
 N 380 -470 380 -300 {lab=vb_cmtail}
@@ -56,13 +56,13 @@ N 380 800 740 800 {lab=vb_cmtail}
 C {lab_wire.sym} 560 800 0 0 {name=l8 lab=vb_cmtail}
 N 740 800 740 940 {lab=vb_cmtail}
 C {sky130_fd_pr/nfet_01v8.sym} 720 970 0 0 {name=MOFFREF W=1 L=0.15 nf=1}
-T {off pull} 780 950 0 0 0.2 0.2 {}
+T {off pull} 740 900 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 970 0 0 {name=l9 lab=en_b}
 C {lab_pin.sym} 740 970 0 1 {name=l10 lab=vss}
 N 1100 -700 1100 -530 {lab=iref}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -500 0 0 {name=MREFOFF W=2 L=0.15 nf=1}
 T {takes iref when off,
-pin near vss} 1120 -470 0 0 0.2 0.2 {}
+pin near vss} 1180 -505 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 -500 0 0 {name=l11 lab=en_b}
 C {lab_pin.sym} 1100 -500 0 1 {name=l12 lab=vss}
 N 1100 -470 1100 1000 {lab=vss}
@@ -78,7 +78,7 @@ N 1460 -940 1460 -900 {lab=vb_tail}
 N 1460 -900 1460 0 {lab=vb_tail}
 N 1460 0 1460 940 {lab=vb_tail}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 -970 0 1 {name=MOFFTAIL W=1 L=0.15 nf=1}
-T {off pull} 1680 -960 0 0 0.2 0.2 {}
+T {off pull} 1680 -900 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1660 -970 0 1 {name=l14 lab=en}
 C {lab_pin.sym} 1620 -970 0 0 {name=l15 lab=vdd}
 N 1620 -940 1620 -900 {lab=vb_tail}
@@ -97,20 +97,20 @@ N 1920 -940 1920 0 {lab=vb_ncas}
 N 1920 0 1920 650 {lab=vb_ncas}
 N 1920 650 1920 730 {lab=vb_ncas}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 680 0 1 {name=MOFFNCAS W=1 L=0.15 nf=1}
-T {off pull} 2140 690 0 0 0.2 0.2 {}
+T {off pull} 2140 720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 680 0 1 {name=l20 lab=en_b}
 C {lab_pin.sym} 2080 680 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 2080 710 0 0 {name=l22 lab=vss}
 N 1920 650 2080 650 {lab=vb_ncas}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 760 0 0 {name=MNNCAS W=4 L=1 nf=1}
-T {cascode replica at 2 uA} 1940 770 0 0 0.2 0.2 {}
+T {cascode replica at 2 uA} 1660 760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 760 0 1 {name=l23 lab=vss}
 N 1880 760 1880 730 {lab=vb_ncas}
 N 1880 730 1920 730 {lab=vb_ncas}
 N 1920 790 1920 850 {lab=sncas}
 C {lab_wire.sym} 1920 820 0 0 {name=l24 lab=sncas}
 C {sky130_fd_pr/res_high_po.sym} 1920 880 0 0 {name=RNCAS W=0.35 L=230}
-T {0.46 V, mirror headroom} 1940 890 0 0 0.2 0.2 {}
+T {0.46 V, mirror headroom} 1660 880 0 0 0.2 0.2 {}
 N 1900 880 1900 910 {lab=vss}
 N 1900 910 1920 910 {lab=vss}
 N 1920 910 1920 1000 {lab=vss}
@@ -124,7 +124,7 @@ N 2320 -940 2320 0 {lab=vb_bleed}
 N 2320 0 2320 170 {lab=vb_bleed}
 N 2320 170 2320 430 {lab=vb_bleed}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 200 0 1 {name=MOFFBLEED W=1 L=0.15 nf=1}
-T {off pull} 2540 210 0 0 0.2 0.2 {}
+T {off pull} 2540 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 200 0 1 {name=l27 lab=en_b}
 C {lab_pin.sym} 2480 200 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 2480 230 0 0 {name=l29 lab=vss}
@@ -153,7 +153,7 @@ C {sky130_fd_pr/res_high_po.sym} 2320 900 0 0 {name=RBLEED5 W=1 L=122.7}
 N 2320 930 2320 1000 {lab=vss}
 N 2300 540 2300 900 {lab=vss}
 C {lab_pin.sym} 2300 900 0 0 {name=l36 lab=vss}
-T {bleed degeneration x5} 2400 720 0 0 0.2 0.2 {}
+T {bleed degeneration x5} 2440 720 0 0 0.2 0.2 {}
 
 T {DELAY CURRENT AND DETECTOR PULL-UP} 2660 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -970 0 0 {name=MPDELAY W=5 L=17 nf=1}
@@ -219,9 +219,9 @@ N 4020 -640 4020 -600 {lab=spload}
 C {lab_wire.sym} 4020 -620 0 0 {name=l55 lab=spload}
 N 4000 -940 4000 -670 {lab=vss}
 C {lab_pin.sym} 4000 -670 0 0 {name=l56 lab=vss}
-T {load degeneration x4} 4080 -820 0 0 0.2 0.2 {}
+T {load degeneration x4} 4120 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 -570 0 0 {name=MPPLOAD W=10 L=2 nf=1}
-T {load 1/4, one finger} 4080 -580 0 0 0.2 0.2 {}
+T {load 1/4, one finger} 4120 -560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4020 -570 0 1 {name=l57 lab=vdd}
 N 3980 -570 3980 -540 {lab=vb_pload}
 N 3980 -540 4020 -540 {lab=vb_pload}
@@ -229,7 +229,7 @@ N 4020 -540 4020 -340 {lab=vb_pload}
 N 4020 -340 4020 0 {lab=vb_pload}
 N 4020 0 4020 940 {lab=vb_pload}
 C {sky130_fd_pr/pfet_01v8.sym} 4200 -370 0 1 {name=MOFFPLOAD W=1 L=0.15 nf=1}
-T {off pull} 4240 -360 0 0 0.2 0.2 {}
+T {off pull} 4240 -330 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4220 -370 0 1 {name=l58 lab=en}
 C {lab_pin.sym} 4180 -370 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 4180 -400 0 0 {name=l60 lab=vdd}
@@ -242,12 +242,12 @@ C {lab_pin.sym} 4020 970 0 1 {name=l62 lab=vss}
 T {PCAS LINE} 4440 -1100 0 0 0.3 0.3 {}
 N 4520 -1000 4520 -970 {lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 4520 -940 0 0 {name=RPCAS W=0.35 L=481}
-T {0.48 V, load headroom} 4560 -950 0 0 0.2 0.2 {}
+T {0.48 V, load headroom} 4620 -960 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4500 -940 0 0 {name=l63 lab=vss}
 N 4520 -910 4520 -880 {lab=spcas}
 C {lab_wire.sym} 4520 -895 0 0 {name=l64 lab=spcas}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 -850 0 0 {name=MPPCAS W=4 L=1 nf=1}
-T {cascode replica at 1 uA} 4560 -840 0 0 0.2 0.2 {}
+T {cascode replica at 1 uA} 4620 -850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4520 -850 0 1 {name=l65 lab=spcas}
 N 4480 -850 4480 -820 {lab=vb_pcas}
 N 4480 -820 4520 -820 {lab=vb_pcas}
@@ -255,7 +255,7 @@ N 4520 -820 4520 -690 {lab=vb_pcas}
 N 4520 -690 4520 0 {lab=vb_pcas}
 N 4520 0 4520 940 {lab=vb_pcas}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 -720 0 1 {name=MOFFPCAS W=1 L=0.15 nf=1}
-T {off pull} 4740 -710 0 0 0.2 0.2 {}
+T {off pull} 4740 -680 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4720 -720 0 1 {name=l66 lab=en}
 C {lab_pin.sym} 4680 -720 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 4680 -750 0 0 {name=l68 lab=vdd}
@@ -267,8 +267,8 @@ C {lab_pin.sym} 4520 970 0 1 {name=l70 lab=vss}
 
 T {VCM DIVIDER AND FILTER} 4880 -1100 0 0 0.3 0.3 {}
 T {The divider stays on in power-down,
-so vcm is ready when the start-up bypass opens.} 4960 -400 0 0 0.2 0.2 {}
-T {10 over 10 units, 0.5 vdd} 4960 -600 0 0 0.2 0.2 {}
+so vcm is ready when the start-up bypass opens.} 5020 -400 0 0 0.2 0.2 {}
+T {10 over 10 units, 0.5 vdd} 5020 -600 0 0 0.2 0.2 {}
 N 4920 -1000 4920 -970 {lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 4920 -940 0 0 {name=RDIV1 W=0.35 L=401}
 N 4920 -910 4920 -880 {lab=div1}
@@ -338,7 +338,7 @@ N 5060 -85 5060 -130 {lab=vcm_div}
 N 5200 -85 5200 -50 {lab=vcm_div}
 C {sky130_fd_pr/pfet_01v8.sym} 5180 -20 0 0 {name=MPRA W=0.42 L=4 nf=1}
 T {pseudo-resistor,
-60 Tohm at tt} 5260 -40 0 0 0.2 0.2 {}
+60 Tohm at tt} 5290 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5200 -20 0 1 {name=l90 lab=vcm_div}
 N 5160 -20 5160 40 {lab=prmid}
 N 5160 40 5200 40 {lab=prmid}
@@ -346,7 +346,7 @@ N 5200 10 5200 70 {lab=prmid}
 C {lab_wire.sym} 5200 55 0 0 {name=l91 lab=prmid}
 C {sky130_fd_pr/pfet_01v8.sym} 5220 100 2 0 {name=MPRB W=0.42 L=4 nf=1}
 T {well on vcm_div,
-no junction on vcm} 5260 90 0 0 0.2 0.2 {}
+no junction on vcm} 5290 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5200 100 0 0 {name=l92 lab=vcm_div}
 N 5240 100 5240 40 {lab=prmid}
 N 5240 40 5200 40 {lab=prmid}

@@ -17,8 +17,8 @@ N -100 600 1440 600 {lab=vss}
 T {SENSE} -100 -660 0 0 0.3 0.3 {}
 T {4.4 Mohm in 11 units} -260 -100 0 0 0.2 0.2 {}
 N 0 -520 0 -470 {lab=outp}
-N 0 -520 100 -520 {lab=outp}
-N 100 -520 100 -30 {lab=outp}
+N 0 -520 200 -520 {lab=outp}
+N 200 -520 200 -30 {lab=outp}
 C {sky130_fd_pr/res_high_po.sym} 0 -440 0 0 {name=RSENSEP1 W=0.35 L=401}
 N 0 -410 0 -390 {lab=sensep1}
 C {lab_wire.sym} 0 -400 0 0 {name=l1 lab=sensep1}
@@ -53,15 +53,15 @@ C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=RSENSEP11 W=0.35 L=401}
 N 0 390 0 440 {lab=cms}
 N -20 -440 -20 360 {lab=vss}
 C {lab_pin.sym} -20 -440 0 0 {name=l11 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 2 0 {name=CSENSEP W=22 L=22}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 2 0 {name=CSENSEP W=22 L=22}
 T {bypass, 1 pF,
-bottom plate on output} 115 -10 0 0 0.2 0.2 {}
-N 100 30 100 440 {lab=cms}
+bottom plate on output} 215 -10 0 0 0.2 0.2 {}
+N 200 30 200 440 {lab=cms}
 
 T {4.4 Mohm in 11 units} 300 -100 0 0 0.2 0.2 {}
 N 500 -520 500 -470 {lab=outn}
-N 500 -520 600 -520 {lab=outn}
-N 600 -520 600 -30 {lab=outn}
+N 500 -520 700 -520 {lab=outn}
+N 700 -520 700 -30 {lab=outn}
 C {sky130_fd_pr/res_high_po.sym} 500 -440 0 0 {name=RSENSEN1 W=0.35 L=401}
 N 500 -410 500 -390 {lab=sensen1}
 C {lab_wire.sym} 500 -400 0 0 {name=l12 lab=sensen1}
@@ -96,16 +96,16 @@ C {sky130_fd_pr/res_high_po.sym} 500 360 0 0 {name=RSENSEN11 W=0.35 L=401}
 N 500 390 500 440 {lab=cms}
 N 480 -440 480 360 {lab=vss}
 C {lab_pin.sym} 480 -440 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 2 0 {name=CSENSEN W=22 L=22}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 2 0 {name=CSENSEN W=22 L=22}
 T {bypass, 1 pF,
-bottom plate on output} 615 -10 0 0 0.2 0.2 {}
-N 600 30 600 440 {lab=cms}
+bottom plate on output} 715 -10 0 0 0.2 0.2 {}
+N 700 30 700 440 {lab=cms}
 
-N 0 440 100 440 {lab=cms}
-N 100 440 500 440 {lab=cms}
+N 0 440 200 440 {lab=cms}
+N 200 440 500 440 {lab=cms}
 C {lab_wire.sym} 300 440 0 0 {name=l23 lab=cms}
-N 500 440 600 440 {lab=cms}
-N 600 440 760 440 {lab=cms}
+N 500 440 700 440 {lab=cms}
+N 700 440 760 440 {lab=cms}
 N 760 440 760 400 {lab=cms}
 N 760 400 880 400 {lab=cms}
 
@@ -139,27 +139,27 @@ N 1000 430 1080 430 {lab=cmtail}
 C {lab_wire.sym} 960 430 0 0 {name=l30 lab=cmtail}
 N 1000 430 1000 540 {lab=cmtail}
 C {sky130_fd_pr/nfet_01v8.sym} 980 570 0 0 {name=MCMTAIL W=20 L=4 nf=10}
-T {5 uA, reference fingers} 1020 540 0 0 0.2 0.2 {}
+T {5 uA, reference fingers} 1100 555 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 570 0 1 {name=l31 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -570 0 0 {name=MCPC W=80 L=1 nf=8}
-T {2x mirror, 5 uA} 1340 -530 0 0 0.2 0.2 {}
+T {2x mirror, 5 uA} 1420 -560 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 -570 0 1 {name=l32 lab=vdd}
 N 1320 -540 1320 270 {lab=vcmfb}
 N 1320 -200 1440 -200 {lab=vcmfb}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MCMD W=5 L=4 nf=1}
-T {half of one steered bleed} 1340 290 0 0 0.2 0.2 {}
+T {half of one steered bleed} 1440 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1320 300 0 1 {name=l33 lab=vss}
 N 1280 300 1280 270 {lab=vcmfb}
 N 1280 270 1320 270 {lab=vcmfb}
 N 1320 330 1320 370 {lab=scmd}
 C {lab_wire.sym} 1320 350 0 0 {name=l34 lab=scmd}
 C {sky130_fd_pr/res_high_po.sym} 1320 400 0 0 {name=RCMD1 W=1 L=122.7}
-T {0.4 V degeneration} 1340 390 0 0 0.2 0.2 {}
+T {0.4 V degeneration} 1440 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 400 0 0 {name=l35 lab=vss}
 N 1320 430 1320 490 {lab=cmdeg}
 C {lab_wire.sym} 1320 460 0 0 {name=l36 lab=cmdeg}
 C {sky130_fd_pr/res_high_po.sym} 1320 520 0 0 {name=RCMD2 W=1 L=122.7}
-T {0.4 V degeneration} 1340 510 0 0 0.2 0.2 {}
+T {0.4 V degeneration} 1440 510 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 520 0 0 {name=l37 lab=vss}
 N 1320 550 1320 600 {lab=vss}

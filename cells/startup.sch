@@ -188,30 +188,30 @@ C {lab_pin.sym} -300 1700 0 0 {name=l53 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 730 0 0 {name=MFILTP1 W=1 L=4 nf=1}
 C {lab_pin.sym} 20 730 0 1 {name=l54 lab=vdd}
-T {release, 0.2 uA} 70 715 0 0 0.2 0.2 {}
+T {release, 0.2 uA} 120 715 0 0 0.2 0.2 {}
 N 20 760 20 800 {lab=filt_p}
 C {lab_wire.sym} 20 780 0 0 {name=l55 lab=filt_p}
 C {sky130_fd_pr/pfet_01v8.sym} 0 830 0 0 {name=MFILTP2 W=0.42 L=0.5 nf=1}
 C {lab_pin.sym} 20 830 0 1 {name=l56 lab=vdd}
-T {release switch} 70 815 0 0 0.2 0.2 {}
+T {release switch} 120 815 0 0 0.2 0.2 {}
 N -20 830 -20 1570 {lab=fold_ok}
 N 20 860 20 1200 {lab=filt}
 N 20 1200 20 1540 {lab=filt}
 C {lab_wire.sym} 20 1100 0 0 {name=l57 lab=filt}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1570 0 0 {name=MFILTN2 W=0.42 L=0.5 nf=1}
 C {lab_pin.sym} 20 1570 0 1 {name=l58 lab=vss}
-T {attack switch} 70 1555 0 0 0.2 0.2 {}
+T {attack switch} 120 1555 0 0 0.2 0.2 {}
 N 20 1600 20 1640 {lab=filt_n}
 C {lab_wire.sym} 20 1620 0 0 {name=l59 lab=filt_n}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1670 0 0 {name=MFILTN1 W=0.42 L=4 nf=1}
 C {lab_pin.sym} 20 1670 0 1 {name=l60 lab=vss}
-T {attack, 0.1 uA} 70 1655 0 0 0.2 0.2 {}
+T {attack, 0.1 uA} 120 1655 0 0 0.2 0.2 {}
 N 20 1200 200 1200 {lab=filt}
 N 200 1200 380 1200 {lab=filt}
 N 200 1200 200 1540 {lab=filt}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1570 0 0 {name=CFILT W=10.5 L=10.5}
 N 200 1600 200 1700 {lab=vss}
-T {about 2 us to trip} 220 1560 0 0 0.2 0.2 {}
+T {about 2 us to trip} 270 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 730 0 1 {name=MFILTOFF W=0.42 L=0.5 nf=1}
 C {lab_pin.sym} 420 730 0 1 {name=l61 lab=en_buf}
 C {lab_pin.sym} 380 730 0 0 {name=l62 lab=vdd}
@@ -222,7 +222,7 @@ at enable} 440 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 730 0 0 {name=MLOWTAIL W=1 L=4 nf=1}
 C {lab_pin.sym} 980 730 0 0 {name=l63 lab=vb_tail}
 C {lab_pin.sym} 1020 730 0 1 {name=l64 lab=vdd}
-T {tail, 0.2 uA} 1060 715 0 0 0.2 0.2 {}
+T {tail, 0.2 uA} 1120 715 0 0 0.2 0.2 {}
 N 1020 760 1020 800 {lab=low_s}
 N 820 800 980 800 {lab=low_s}
 N 980 800 1020 800 {lab=low_s}
@@ -316,7 +316,7 @@ for the stack} 1780 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 1390 0 0 {name=MSTUCKSW W=0.42 L=0.5 nf=1}
 C {lab_pin.sym} 1680 1390 0 0 {name=l99 lab=low_out_b}
 C {lab_pin.sym} 1720 1390 0 1 {name=l100 lab=vdd}
-T {attack switch} 1780 1380 0 0 0.2 0.2 {}
+T {attack switch} 1820 1380 0 0 0.2 0.2 {}
 N 1720 1420 1720 1500 {lab=stuck}
 N 1720 1500 1720 1640 {lab=stuck}
 N 1720 1500 1900 1500 {lab=stuck}
@@ -334,7 +334,7 @@ T {off pull} 1920 1560 0 0 0.2 0.2 {}
 N 2080 1500 2080 1540 {lab=stuck}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1570 0 0 {name=CSTUCK W=50 L=50}
 N 2080 1600 2080 1700 {lab=vss}
-T {5 pF} 2100 1560 0 0 0.2 0.2 {}
+T {5 pF} 2160 1620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 730 0 0 {name=MSTUCKBP W=0.42 L=1 nf=1}
 C {lab_pin.sym} 2320 730 0 1 {name=l106 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 1670 0 0 {name=MSTUCKBN W=0.42 L=1 nf=1}
@@ -426,7 +426,7 @@ N 1160 2200 1160 2240 {lab=ask_late}
 C {lab_wire.sym} 1090 2200 0 0 {name=l140 lab=ask_late}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 2270 0 0 {name=CASK W=5 L=5}
 N 1160 2300 1160 2400 {lab=vss}
-T {50 fF} 1180 2260 0 0 0.2 0.2 {}
+T {50 fF} 1240 2300 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1400 2030 0 0 {name=MPULSEP1 W=0.42 L=0.5 nf=1}
 C {lab_pin.sym} 1380 2030 0 0 {name=l141 lab=ask_b}
@@ -528,7 +528,7 @@ N 3260 2200 3260 2240 {lab=rearm_b}
 C {lab_wire.sym} 3190 2200 0 0 {name=l183 lab=rearm_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3260 2270 0 0 {name=CREARM W=5 L=5}
 N 3260 2300 3260 2400 {lab=vss}
-T {50 fF} 3280 2260 0 0 0.2 0.2 {}
+T {50 fF} 3340 2300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3460 2030 0 0 {name=MREARMP2 W=0.42 L=1 nf=1}
 C {lab_pin.sym} 3480 2030 0 1 {name=l184 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3460 2370 0 0 {name=MREARMN2 W=0.42 L=1 nf=1}
@@ -684,7 +684,7 @@ N 2160 3050 2160 3090 {lab=out_late}
 C {lab_wire.sym} 2090 3050 0 0 {name=l232 lab=out_late}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 3120 0 0 {name=COUT W=5 L=5}
 N 2160 3150 2160 3400 {lab=vss}
-T {50 fF} 2180 3110 0 0 0.2 0.2 {}
+T {50 fF} 2240 3150 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2400 2730 0 0 {name=MKICKP1 W=0.42 L=0.5 nf=1}
 C {lab_pin.sym} 2380 2730 0 0 {name=l233 lab=out_b}
@@ -725,7 +725,7 @@ N 3000 3050 3000 3090 {lab=recent_b}
 C {lab_wire.sym} 2900 3050 0 0 {name=l247 lab=recent_b}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 3120 0 0 {name=CSTRETCH W=22 L=22}
 N 3000 3150 3000 3400 {lab=vss}
-T {1 pF} 3020 3110 0 0 0.2 0.2 {}
+T {1 pF} 3080 3150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 3370 0 0 {name=MSTRETCHN W=1 L=0.15 nf=1}
 C {lab_pin.sym} 2780 3370 0 0 {name=l248 lab=kick}
 C {lab_pin.sym} 2820 3370 0 1 {name=l249 lab=vss}
@@ -775,7 +775,7 @@ C {lab_pin.sym} -300 5500 0 0 {name=l265 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3730 0 0 {name=MFDIVP W=8 L=0.5 nf=1}
 C {lab_pin.sym} -20 3730 0 0 {name=l266 lab=en_b}
 C {lab_pin.sym} 20 3730 0 1 {name=l267 lab=vdd}
-T {top switch, 1.5 kohm} 70 3720 0 0 0.2 0.2 {}
+T {top switch, 1.5 kohm} 120 3720 0 0 0.2 0.2 {}
 N 20 3760 20 3790 {lab=fdiv_top}
 C {lab_wire.sym} 20 3775 0 0 {name=l268 lab=fdiv_top}
 C {sky130_fd_pr/res_high_po.sym} 20 3820 0 0 {name=RFDIV1 W=1 L=60.4}
@@ -841,11 +841,11 @@ C {lab_wire.sym} 20 5405 0 0 {name=l287 lab=fdiv_low}
 N 0 3820 0 5340 {lab=vss}
 C {lab_pin.sym} 0 3820 0 0 {name=l288 lab=vss}
 T {10 over 10 units,
-0.5 vdd} 80 4200 0 0 0.2 0.2 {}
+0.5 vdd} 140 4200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 5470 0 0 {name=MFDIVN W=4 L=0.5 nf=1}
 C {lab_pin.sym} -20 5470 0 0 {name=l289 lab=en_buf}
 C {lab_pin.sym} 20 5470 0 1 {name=l290 lab=vss}
-T {bottom switch, 1 kohm} 70 5460 0 0 0.2 0.2 {}
+T {bottom switch, 1 kohm} 120 5460 0 0 0.2 0.2 {}
 
 N 20 4580 200 4580 {lab=vcm_div}
 N 200 4580 420 4580 {lab=vcm_div}
@@ -863,4 +863,4 @@ N 420 4490 420 4400 {lab=vcm}
 C {sky130_fd_pr/diode.sym} 600 4550 0 0 {name=DBYPASS model=model__parasitic__diode_pw2dn area=16 perim=16}
 C {lab_pin.sym} 600 4520 0 1 {name=l293 lab=vdd}
 T {p-well to deep n-well,
-4 x 4 um} 640 4540 0 0 0.2 0.2 {}
+4 x 4 um} 780 4540 0 0 0.2 0.2 {}
