@@ -119,6 +119,7 @@ On a fresh machine with the kit under $PDK_ROOT, xschem, Magic, ngspice and sign
 | outside CI: 10 ms supply ramp, enable 100 us after it, at tt, ss_cold and ff_hot | `make ramp` |
 | outside CI: each block's shortest bench at the specification's crossings | `make crossings` |
 | outside CI: known-answer noise benches | `make known-answers` |
+| the leaf netlists from cells/*.sch (build/cells/) | `make netlist` |
 | outside CI: the runs and plots of doc/datasheet.rst, about 17 minutes on 2 cores | `make datasheet` |
 | the core's layout (build/layout/core.gds) | `make layout` |
 | outside CI: the picture doc/core_layout.png | `make picture` |
@@ -139,7 +140,7 @@ signoff/pending, which CI prints. CI on a clean clone took 1365 s on this 8-core
 
 | Path | Contents |
 |---|---|
-| cells/ | xschem leaf cells: ota, cmfb, pseudores, startup, biasgen, trim |
+| cells/ | the xschem schematics of the six leaf cells (ota, cmfb, pseudores, startup, biasgen, trim), which are the sources of their netlists |
 | spice/ | hand-written SPICE above the leaves: core (ota with cmfb) and the channel top visel with Cf and wire loads |
 | layout/ | the Magic script that draws the core, and the script that renders its picture |
 | benches/ | ngspice testbenches judged by signoff, block testbenches in benches/blocks that no row reads, and the model's block decks in benches/model |
@@ -147,7 +148,7 @@ signoff/pending, which CI prints. CI on a clean clone took 1365 s on this 8-core
 | tests/ | known-answer tests of the measurement code; inputs written here are in tests/cases |
 | signoff/ | configuration, the locked limits, the pending list, and the crossing corners outside CI |
 | doc/ | design notes, design review, failures, noise checks, crossings, the layout picture |
-| tools/ | the schematic writer of the six leaf cells, and the script behind the datasheet's figures and plots |
+| tools/ | the script behind the datasheet's figures and plots |
 
 The raw reader (visel/raw.py) reads ngspice's raw files through spicelib's RawRead, which handles binary and
 ASCII files, complex AC vectors, noise spectra and several plots in one file. The project's wrapper keeps its
