@@ -354,6 +354,11 @@ Restart on a full-scale tone at ss_cold
   1 kHz and 0.35 V rms the latch was set while the detector's comparator output (low_out) crossed 0.62 V slowly
   as an output passed 0.4 vdd, with the filter still at 0 V. After a restart that stores several hundred mV the
   supervisor did not bring the channel out of the second stable state.
-- Fix: none in this tree. The detector's threshold and filter, and the latch's input, belong to the startup
-  cell. The rows thd, main and clip do not show it, since they run at 1 kHz with the SAR clocked and the clip
-  bench ramps through the threshold quickly. The case is open in signoff/pending.
+- Fix: the detector compares with 0.25 vdd from the fast divider (tap 15 of 20 in place of 12). With it, bench
+  tone at ss_cold gave 0.0156% THD at 200 Hz and 0.030% at 0.35 V rms and 1 kHz without a restart, bench pressure
+  at ss_cold still restarted and gave the same figures as before (299.9 mV offset, 10.7 mV common mode), and
+  the new row low_tone_thd (full-scale tone at 100 Hz and 200 Hz) gave 0.0012% to 0.025% at the three corners
+  (single signoff sim runs, extracted core). The rows thd, main and clip did not show the fault, since they run
+  at 1 kHz with the SAR clocked and the clip bench ramps through the threshold quickly.
+- Open: why the supervisor left the channel in the second stable state after that restart is not found, and
+  stands in signoff/pending.
