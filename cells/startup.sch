@@ -178,9 +178,10 @@ current, so short trips such as the SAR kick every 5 us never add up to a restar
 T {STUCK-OUTPUT DETECTOR} 700 480 0 0 0.4 0.4 {}
 T {A hard clip or a pressure step can leave one output low with the loop still closed, because an input
 beyond the far rail keeps its pair device in triode and both fold nodes carry current. The pfet pair
-compares the lower output with 0.25 vdd from the fast divider, well under the 0.39 vdd that a
-full-scale tone reaches at ss_cold. The ramp attacks over about 600 us and releases at once, so a 1 kHz
-tone that clips at its peaks does not act, while an output held low (0.17 vdd after a pressure step) does.} 700 540 0 0 0.2 0.2 {}
+compares the lower output with 0.35 vdd from the fast divider, between the 0.39 vdd that a full-scale
+tone reaches in its troughs at ss_cold and the 0.32 vdd or less of an output held low after a pressure step.
+The ramp attacks over about 600 us and releases at once, so a 1 kHz tone that clips at its peaks does not
+act, while an output held low does.} 700 540 0 0 0.2 0.2 {}
 N -300 700 2500 700 {lab=vdd}
 N -300 1700 2500 1700 {lab=vss}
 C {lab_pin.sym} -300 700 0 0 {name=l52 lab=vdd}
@@ -240,9 +241,9 @@ C {lab_pin.sym} 980 860 0 1 {name=l69 lab=low_s}
 T {the lower output
 takes the tail} 640 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 860 0 1 {name=MLOWC W=4 L=2 nf=1}
-C {lab_pin.sym} 1220 860 0 1 {name=l70 lab=fdiv15}
+C {lab_pin.sym} 1220 860 0 1 {name=l70 lab=fdiv13}
 C {lab_pin.sym} 1180 860 0 0 {name=l71 lab=low_s}
-T {reference, 0.25 vdd} 1240 900 0 0 0.2 0.2 {}
+T {reference, 0.35 vdd} 1240 900 0 0 0.2 0.2 {}
 N 820 890 820 1000 {lab=low_out}
 N 820 1000 980 1000 {lab=low_out}
 N 980 890 980 1000 {lab=low_out}

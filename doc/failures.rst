@@ -354,11 +354,15 @@ Restart on a full-scale tone at ss_cold
   1 kHz and 0.35 V rms the latch was set while the detector's comparator output (low_out) crossed 0.62 V slowly
   as an output passed 0.4 vdd, with the filter still at 0 V. After a restart that stores several hundred mV the
   supervisor did not bring the channel out of the second stable state.
-- Fix: the detector compares with 0.25 vdd from the fast divider (tap 15 of 20 in place of 12). With it, bench
-  tone at ss_cold gave 0.0156% THD at 200 Hz and 0.030% at 0.35 V rms and 1 kHz without a restart, bench pressure
-  at ss_cold still restarted and gave the same figures as before (299.9 mV offset, 10.7 mV common mode), and
-  the new row low_tone_thd (full-scale tone at 100 Hz and 200 Hz) gave 0.0012% to 0.025% at the three corners
-  (single signoff sim runs, extracted core). The rows thd, main and clip did not show the fault, since they run
-  at 1 kHz with the SAR clocked and the clip bench ramps through the threshold quickly.
+- Fix: the detector compares with 0.35 vdd from the fast divider (tap 13 of 20 in place of 12), between the
+  0.39 vdd of a full-scale trough at ss_cold and the 0.32 vdd or less of an output held low after a pressure
+  step. Bench tone at ss_cold then gave 0.016% and 0.017% THD at 100 Hz and 200 Hz at full scale and 0.029% and
+  0.031% with 0.35 V rms of stimulus, without a restart. Bench pressure at tt and ff_hot still restarted (common
+  mode within 3.4 mV), and bench overload at ss_cold gave the figures of before. Clip at ss_cold now restarts
+  during the ramp and leaves 16.6 mV instead of 1.6 mV (single signoff sim runs, extracted core). The new row
+  low_tone_thd holds a full-scale tone at 100 Hz and 200 Hz at every corner.
+- First try: 0.25 vdd (tap 15). The tones passed, but an output held low after a pressure step rises above
+  0.25 vdd on every tone period, so the detector never fired at tt and ff_hot (989 mV and 1018 mV of offset,
+  THD 2.1% and 0.66%), and clip at ss_cold was left with 720 mV.
 - Open: why the supervisor left the channel in the second stable state after that restart is not found, and
   stands in signoff/pending.

@@ -88,7 +88,10 @@ def footnote(figure, text):
     figure.text(0.01, 0.01, f"{SOURCE}: {text}", fontsize=6, color="#666666")
 
 
-def save(figure, path):
+def save(figure, title, note, path):
+    figure.suptitle(title, fontsize=9)
+    footnote(figure, note)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=100, metadata={"Software": SOURCE})
     plt.close(figure)
     size = path.stat().st_size
@@ -119,10 +122,8 @@ def gain_phase(root, doc):
     for axes in (top, bottom):
         axes.grid(True, which="major", linewidth=0.4)
         axes.tick_params(labelsize=7)
-    figure.suptitle("Differential output over stimulus", fontsize=9)
-    footnote(figure, "bench ac, extracted core, SAR switch closed")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, doc / "gain_phase.png")
+    save(figure, "Differential output over stimulus", "bench ac, extracted core, SAR switch closed",
+         doc / "gain_phase.png")
     return lines
 
 
@@ -146,10 +147,7 @@ def noise(root, doc):
     axes.grid(True, which="both", linewidth=0.3)
     axes.tick_params(labelsize=7)
     axes.legend(fontsize=7, title="integrated, 20 Hz to 20 kHz", title_fontsize=7)
-    figure.suptitle("Differential output noise (estimate from .noise)", fontsize=9)
-    footnote(figure, "bench noise, extracted core")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, doc / "noise.png")
+    save(figure, "Differential output noise (estimate from .noise)", "bench noise, extracted core", doc / "noise.png")
     return lines
 
 
@@ -182,10 +180,8 @@ def thd(levels, tones, doc):
             axes.legend(fontsize=7, loc=corner)
         axes.grid(True, which="both", linewidth=0.3)
         axes.tick_params(labelsize=7)
-    figure.suptitle("THD of the continuous output at ss_cold", fontsize=9)
-    footnote(figure, "bench tone, extracted core, SAR held in tracking")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, doc / "thd.png")
+    save(figure, "THD of the continuous output at ss_cold", "bench tone, extracted core, SAR held in tracking",
+         doc / "thd.png")
     return by_level, by_tone
 
 
