@@ -114,7 +114,8 @@ event.
   the second stable state with the pair cut off) the starved side's fold node falls and fold_ok rises against a
   0.2 uA pull-up in biasgen. A current-limited filter of about 2 us, which releases twice as fast as it
   attacks, keeps short trips such as the SAR kick from adding up. A second detector catches an output held
-  under 0.4 vdd for about 600 us, a case in which a hard clip keeps both fold nodes fed. Either alarm sets a
+  under 0.35 vdd for about 600 us, a case in which a hard clip keeps both fold nodes fed. Its threshold sits
+  under the 0.39 vdd that a full-scale tone reaches in its troughs at ss_cold. Either alarm sets a
   latch that empties the delay capacitor in about 20 ns, and the start-up sequence then reruns with the bias
   up: the pull-downs hold the outputs until the early tap, and the fast-settle switches and the vcm bypass stay
   closed until the late tap.

@@ -272,7 +272,8 @@ def test_a_garbled_or_missing_raw_file_fails(tmp_path):
         blocks.plot(CASES, "model_garbled_raw.txt", "AC")
     with pytest.raises(raw.RawError):
         blocks.plot(tmp_path, "pseudores_ac.raw", "AC")
-    write_ascii_raw(tmp_path / "pseudores_ac.raw", "AC Analysis", {"frequency": np.array([1.0, 2.0])})
+    write_ascii_raw(tmp_path / "pseudores_ac.raw", "AC Analysis", {"frequency": np.array([1.0, 2.0], complex)},
+                    complex_values=True)
     with pytest.raises(ModelError):
         blocks.vector(blocks.plot(tmp_path, "pseudores_ac.raw", "AC"), "yre", "pseudores_ac.raw")
 
