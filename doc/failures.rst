@@ -366,3 +366,14 @@ Restart on a full-scale tone at ss_cold
   THD 2.1% and 0.66%), and clip at ss_cold was left with 720 mV.
 - Open: why the supervisor left the channel in the second stable state after that restart is not found, and
   stands in signoff/pending.
+
+psrr sample in a false state after the threshold change
+-------------------------------------------------------
+
+- Failed: after the stuck-output threshold moved to 0.35 vdd, bench psrr at ff_hot gave 39.3 dB at sample 13,
+  with 29.6 mV of offset and the signal 0.34 dB high (make datasheet, extracted core). With the old threshold
+  the same samples gave 55.4 dB at worst.
+- Cause: the last steering op of that sample fell back on a transient operating point, whose path through low
+  outputs charged the stuck-output filter, so the op settled with the supervisor in another state.
+- Fix: benches/supervisor_rest.spice also guesses the stuck filter at rest (0 V). psrr then gave 55.3 dB at
+  ff_hot, 51.8 dB at ss_cold and 77.1 dB at tt at worst over 20 samples (signoff sim, extracted core).
