@@ -136,9 +136,9 @@ README's results, with the phase margins from the single stability runs recorded
      - sign-off, main
    * - PSRR at 217 Hz, 10 mV on vdd, worst of 20 mismatch samples, nominal code
      - at least 40 dB
-     - 52.17 dB (ss_cold, sample 19)
-     - 52.17 to 94.99 dB
-     - datasheet, psrr
+     - 51.83 dB (ss_cold, sample 5)
+     - 51.83 to 98.74 dB
+     - signoff sim, psrr
    * - Supply current, enabled and idle
      - at most 250 uA at tt
      - 152.1 uA (tt)
@@ -272,7 +272,7 @@ attached). It is run at ss_cold, the worst corner of row thd, where the SAR-samp
      - 230 mV rms
      - 0.0165 %
    * - 350 mV rms
-     - restarted, then both outputs at vdd
+     - restarted, then both outputs at vdd (before the fix, see below)
      - failed
    * - 420 mV rms
      - 387 mV rms
@@ -291,9 +291,9 @@ attached). It is run at ss_cold, the worst corner of row thd, where the SAR-samp
    * - 50 Hz
      - 0.0157 %
    * - 100 Hz
-     - restarted, failed
+     - 0.0158 % (restarted before the fix, see below)
    * - 200 Hz
-     - restarted, failed
+     - 0.0168 % (restarted before the fix, see below)
    * - 500 Hz
      - 0.0163 %
    * - 1 kHz
@@ -307,12 +307,14 @@ attached). It is run at ss_cold, the worst corner of row thd, where the SAR-samp
    * - 20 kHz
      - 0.0217 %
 
-Where the channel works, THD stays under 0.022 % at full scale at every frequency tried and reaches 0.1 % near
-460 mV rms of output at 1 kHz. The failed points are a defect of the recovery supervisor, not distortion. At
-ss_cold the full-scale tone takes each output to about 0.64 V, under the stuck-output detector's 0.4 vdd, and
-at 100 Hz and 200 Hz, and at 350 mV rms of stimulus at 1 kHz, the supervisor restarted the channel while the
-tone played (doc/failures.rst). The rows of the specification are at 1 kHz with the SAR clocked and do not
-show it. It is listed in signoff/pending and is the most serious open defect that these runs found.
+THD stays under 0.022 % at full scale at every frequency tried and reaches 0.1 % near 460 mV rms of output at
+1 kHz. The sweeps above ran with the stuck-output detector at 0.4 vdd. At ss_cold the full-scale tone takes each
+output to about 0.64 V, under that threshold, so at 100 Hz and 200 Hz, and at 350 mV rms of stimulus at 1 kHz,
+the supervisor restarted the channel while the tone played (doc/failures.rst). The threshold is now 0.35 vdd.
+The 100 Hz and 200 Hz points above are single ``signoff sim`` runs of bench tone after the change (extracted
+core), which also gave 0.029 % and 0.031 % with 350 mV rms of stimulus at 100 Hz and 200 Hz. The 1 kHz point at
+350 mV rms was not run again. Row low_tone_thd now holds a full-scale tone at 100 Hz and 200 Hz at every corner.
+The plot doc/thd.png still shows the sweep with the old threshold.
 
 Recovery after events
 ---------------------
@@ -405,7 +407,9 @@ Offset and PSRR before trim
 Bench psrr runs 20 mismatch samples at each corner with fixed seeds (the samples of row psrr) at the nominal
 code 10000. Each sample also prints the DC differential output offset, v(outp) - v(outn) at the operating
 point, which the pseudo-resistors set through unity DC feedback of the OTA and the followers. Every sample's
-output common mode lies within 22 mV of 0.5 vdd, so none sits in the second stable state (datasheet run).
+output common mode lies within 23 mV of 0.5 vdd, so none sits in the second stable state. The figures come from
+``signoff sim signoff/visel.toml psrr`` at each corner on the hand-drawn schematics with the stuck-output
+threshold at 0.35 vdd (extracted core), whose device order draws other mismatch samples than the earlier runs.
 
 .. list-table::
    :header-rows: 1
@@ -417,23 +421,23 @@ output common mode lies within 22 mV of 0.5 vdd, so none sits in the second stab
      - PSRR worst (sample)
      - PSRR range
    * - tt
-     - -0.32 mV
-     - 1.85 mV
-     - -3.25 to 3.84 mV
-     - 77.2 dB (4)
-     - 77.2 to 95.0 dB
+     - -0.37 mV
+     - 1.90 mV
+     - -2.89 to 3.87 mV
+     - 77.1 dB (4)
+     - 77.1 to 98.7 dB
    * - ss_cold
-     - -0.27 mV
-     - 1.82 mV
-     - -3.12 to 3.63 mV
-     - 52.2 dB (19)
-     - 52.2 to 56.5 dB
+     - -0.36 mV
+     - 1.87 mV
+     - -2.99 to 3.70 mV
+     - 51.8 dB (5)
+     - 51.8 to 57.3 dB
    * - ff_hot
-     - -0.54 mV
-     - 2.19 mV
-     - -3.92 to 5.08 mV
-     - 56.1 dB (5)
-     - 56.1 to 58.4 dB
+     - -0.48 mV
+     - 2.29 mV
+     - -3.45 to 4.70 mV
+     - 55.3 dB (19)
+     - 55.3 to 57.6 dB
 
 The trim does not act on this offset. It sets C0, the capacitance on inn that balances the sensor's 3.33 pF on
 inp, so it moves the supply and common-mode rejection that depends on that balance. The offset that Cf stores
