@@ -377,3 +377,13 @@ psrr sample in a false state after the threshold change
   outputs charged the stuck-output filter, so the op settled with the supervisor in another state.
 - Fix: benches/supervisor_rest.spice also guesses the stuck filter at rest (0 V). psrr then gave 55.3 dB at
   ff_hot, 51.8 dB at ss_cold and 77.1 dB at tt at worst over 20 samples (signoff sim, extracted core).
+
+Model sweep at ss_cold after the merges
+---------------------------------------
+
+- Failed: bench model stopped at ss_cold with 65.7% THD at the lowest level of its closed-loop sweep (clean-clone
+  CI run of aeb881a, and a single run after it), where the run before the merges gave 0.11% at 0.50 V rms.
+- Cause: not found. The raw reader gives the same vectors as the one it replaced (compared on that loop.raw), and
+  the hand-drawn netlists hold the same devices, but in another order, which can move the operating point that
+  the loop run starts from.
+- Open: row model_noise at ss_cold and fault trim_bus_reversed stand in signoff/pending.
