@@ -54,8 +54,8 @@ stability, supply_step, overload, pressure and clip converged only by ngspice's 
 | startup | at most 1000 us | 26.34 us | tt | 21.34 to 26.34 | met |
 | startup_mm | at most 1000 us | 26.34 us | tt sample 2 | 21.34 to 26.34 | met |
 | dr_typ | at least 85 dB | 100.3 dB | tt | 100.3 to 100.3 | met in single runs of bench model |
-| model_noise | at most 1.5 dB | 0.27 dB | tt | 0.10 to 0.27 | met in single runs of bench model |
-| dr_worst | at least 85 dB | 94.89 dB | ss_cold | 94.89 to 100.3 | met in single runs of bench model (stretch) |
+| model_noise | at most 1.5 dB | 0.27 dB | tt | 0.10 to 0.27 | met in single runs of bench model before the schematics were redrawn; at ss_cold bench model now stops (65.7% THD at the lowest sweep level), pending |
+| dr_worst | at least 85 dB | 94.89 dB | ss_cold | 94.89 to 100.3 | met in single runs of bench model before the schematics were redrawn (stretch) |
 | out_1pct | at least 0.6 V | 0.4998 V | ss_cold | 0.4998 to 1.057 | not met at ss_cold in single runs (stretch) |
 | k_gain | shown dB | -0.4160 dB | ss_cold | -0.4160 to -0.1171 | shown in single runs of bench model (stretch) |
 | dc_inputs | at most 10 mV | 8.279 mV | ff_hot | 0.4408 to 8.279 | met |
@@ -82,7 +82,10 @@ stability, supply_step, overload, pressure and clip converged only by ngspice's 
 deck), an LVS match of 70 devices and 16 ports, 52415 um2, and row core_noise at 14.32 uV at worst (ff_hot). The
 model rows come from single `signoff sim signoff/visel.toml model` runs at each corner, after that CI run (model,
 with the extracted core in its block runs; doc/architecture.rst). Bench model takes 43 s to 56 s of one core a
-corner.
+corner. A later clean-clone CI run (commit aeb881a, after the hand-drawn schematics, the spicelib reader and
+the 0.35 vdd stuck-output threshold) ended SIGNOFF FAIL: bench model stopped at ss_cold, and signoff read the
+out_of_reach entries as file names. Both are handled in signoff/pending and signoff/visel.toml since, and CI has
+not run again.
 
 The offset rows of the events miss. After the overload burst and the pressure step the supervisor restarts
 the channel while the tone plays, so the output keeps the stimulus of the moment the fast-settle switches open,
