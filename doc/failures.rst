@@ -383,7 +383,13 @@ Model sweep at ss_cold after the merges
 
 - Failed: bench model stopped at ss_cold with 65.7% THD at the lowest level of its closed-loop sweep (clean-clone
   CI run of aeb881a, and a single run after it), where the run before the merges gave 0.11% at 0.50 V rms.
-- Cause: not found. The raw reader gives the same vectors as the one it replaced (compared on that loop.raw), and
-  the hand-drawn netlists hold the same devices, but in another order, which can move the operating point that
-  the loop run starts from.
-- Open: row model_noise at ss_cold and fault trim_bus_reversed stand in signoff/pending.
+- Cause: the loop deck's first time step. The operating point was sound (input offset 0.1 mV, outputs at 0.5 vdd),
+  but both outputs reached vdd within 50 us of t = 0 and came back only at 0.7 ms, so the first level read as
+  clipped. The outputs were tied to 0.5 vdd through 1e9 H; at a 10 ns step L/h is 1e17, far above every
+  conductance of the deck. Copies of the deck with the ties at 1e7 H or 1e8 H, or with 0.2 us steps, started
+  cleanly; with 0.5 us steps the first step failed, and with the ties unchanged and more vectors saved ngspice
+  stopped at 10 ns with 'timestep too small'. The hand-drawn netlists' device order changed the matrix enough
+  to tip it at ss_cold.
+- Fix: the ties are 1e7 H (63 Gohm at 1 kHz, under 50 pA over a period). Bench model then gave at tt, ss_cold
+  and ff_hot dr_db 100.3, 94.9 and 97.5 dB, noise_error_db 0.27, 0.10 and 0.15 dB, out_1pct_vrms 0.91, 0.50
+  and 1.06 V (single signoff sim runs, extracted core, schematic frame).

@@ -51,10 +51,13 @@ xsarp outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 xsarn outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 
 * OPERATING POINT
-* 1e9 H from each output to 0.5 vdd holds the working state at DC and carries under 1 pA over the period.
+* 1e7 H from each output to 0.5 vdd holds the working state at DC and carries under 50 pA over the period
+* (a shunt of 63 Gohm at 1 kHz against the SAR capacitor's 160 Mohm). With 1e9 H, L/h at the first 10 ns
+* step dwarfed every conductance of the deck, and at ss_cold the first step failed or threw both outputs
+* to vdd.
 vtie tie 0 {0.5 * vdd}
-ltiep outp tie 1e9
-ltien outn tie 1e9
+ltiep outp tie 1e7
+ltien outn tie 1e7
 .nodeset v(vcm)={0.5 * vdd} v(inp)={vin_dc} v(inn)={vin_dc} v(folp)={vin_dc} v(foln)={vin_dc}
 + v(xresp.n1)={vin_dc} v(xresp.n2)={vin_dc} v(xresn.n1)={vin_dc} v(xresn.n2)={vin_dc}
 
