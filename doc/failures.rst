@@ -364,8 +364,24 @@ Restart on a full-scale tone at ss_cold
 - First try: 0.25 vdd (tap 15). The tones passed, but an output held low after a pressure step rises above
   0.25 vdd on every tone period, so the detector never fired at tt and ff_hot (989 mV and 1018 mV of offset,
   THD 2.1% and 0.66%), and clip at ss_cold was left with 720 mV.
-- Open: why the supervisor left the channel in the second stable state after that restart is not found, and
-  stands in signoff/pending.
+- Why the supervisor left the channel in the second stable state after that restart is in the next note.
+
+Restart pulse stepped over by bench tone
+----------------------------------------
+
+- Failed: after the restart at 1 kHz and 0.35 V rms above, both outputs stayed at vdd with the alarm high and
+  the restart latch reset for the last 2 ms of the record.
+- Cause: the restart request is a pulse of about 0.1 us at the rising edge of alarm, late and enable together,
+  and bench tone steps by a 2000th of a period (0.5 us at 1 kHz, 5 us at 100 Hz), so ngspice stepped over the
+  pulse. A copy with the old 0.4 vdd threshold at 0.35 V rms, 100 Hz and ss_cold showed it: at the bench's step
+  the alarm rose 11 times in 62 ms and the channel restarted once, while with a 50 ns step the first alarm
+  (2.096 ms) restarted the channel at once and it was back at its common mode 0.1 ms later (signoff sim of the
+  copy, extracted core). The 1 kHz case itself no longer arises in that copy (the stuck filter peaks at 0.1 V),
+  so it was not replayed.
+- Fix: bench tone saves the alarm, and its post voids a record in which the alarm rose after the tone started.
+  Bench tone at ss_cold then gave 0.0158% and 0.0168% THD at 100 Hz and 200 Hz at full scale, with the alarm
+  low throughout (signoff sim, extracted core). The event benches step by 50 ns at most; ramp and supply step
+  by up to 200 ns, which was not shown to resolve the pulse.
 
 psrr sample in a false state after the threshold change
 -------------------------------------------------------

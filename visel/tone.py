@@ -8,6 +8,8 @@ PERIODS = 4
 POINTS = 64                 # per period, after resampling
 OFFSET_LIMIT = 20e-3        # a restart while the tone plays leaves far more on Cf
 COMMON_MODE_WINDOW = 50e-3  # around 0.5 vdd
+ALARM_LEVEL = 0.5           # of vdd: the supervisor's alarm counts as raised above it
+ALARM = "v(xdut.xframe.xstart.alarm)"
 
 
 def whole_periods(time, stimulus, periods=PERIODS):
@@ -21,9 +23,24 @@ def whole_periods(time, stimulus, periods=PERIODS):
     return rises[-periods - 1], float(spans.mean())
 
 
-def tone_figures(time, output, common, stimulus, vdd, periods=PERIODS, points=POINTS):
-    """THD and gain of a working channel. A record in which the channel has restarted or sits in its second
-    stable state is an error, since its THD would say nothing about linearity."""
+def check_alarm(time, alarm, stimulus, vdd):
+    """The supervisor's alarm must stay low from the tone's start. Its restart pulse lasts about 0.1 us, and the
+    bench steps by a 2000th of a period (up to 25 us), so a restart can pass unseen; a raised alarm makes the
+    record void whether or not the channel restarted in it."""
+    playing = np.flatnonzero(np.abs(np.asarray(stimulus, float)) > 1e-6)
+    if playing.size == 0:
+        raise measure.MeasureError("the stimulus never leaves zero")
+    after = slice(playing[0], None)
+    raised = np.flatnonzero(np.asarray(alarm, float)[after] > ALARM_LEVEL * vdd)
+    if raised.size:
+        raise measure.MeasureError(f"the supervisor's alarm rose at {1e3 * time[after][raised[0]]:.3f} ms while the "
+                                   "tone played, so the channel may have restarted unseen at this time step")
+
+
+def tone_figures(time, output, common, stimulus, vdd, alarm, periods=PERIODS, points=POINTS):
+    """THD and gain of a working channel. A record in which the supervisor's alarm rose, the channel has
+    restarted or sits in its second stable state is an error, since its THD would say nothing about linearity."""
+    check_alarm(time, alarm, stimulus, vdd)
     start, period = whole_periods(time, stimulus, periods)
     instants = start + period * np.arange(periods * points) / points
     if instants[-1] > time[-1]:
@@ -50,7 +67,8 @@ def figures(folder=None, vdd=None):
     plot = raw.last_plot(folder / "tone.raw", "Transient")
     time = post.vector(plot, "time")
     positive, negative = post.vector(plot, "v(outp)"), post.vector(plot, "v(outn)")
-    return tone_figures(time, positive - negative, (positive + negative) / 2, post.vector(plot, "v(stim)"), vdd)
+    return tone_figures(time, positive - negative, (positive + negative) / 2, post.vector(plot, "v(stim)"), vdd,
+                        post.vector(plot, ALARM))
 
 
 if __name__ == "__main__":
