@@ -409,3 +409,25 @@ Model sweep at ss_cold after the merges
 - Fix: the ties are 1e7 H (63 Gohm at 1 kHz, under 50 pA over a period). Bench model then gave at tt, ss_cold
   and ff_hot dr_db 100.3, 94.9 and 97.5 dB, noise_error_db 0.27, 0.10 and 0.15 dB, out_1pct_vrms 0.91, 0.50
   and 1.06 V (single signoff sim runs, extracted core, schematic frame).
+
+THD after the overload at ss_cold
+---------------------------------
+
+- Failed: overload_thd 0.101% to 0.102% at ss_cold against 0.1% (0.022% at tt, 0.035% at ff_hot), with
+  0.0187% before the burst (signoff run of signoff/visel.toml, and signoff sim overload at ss_cold).
+- Cause: the restart during the burst leaves about 305 mV of differential offset on Cf (overload_offset). In
+  the window after the burst the outputs span 0.79 V to 1.15 V on the p side and 0.52 V to 0.81 V on the n
+  side at 1.62 V, so the full-scale tone runs one output into the top of its stack and the other into the
+  bottom.
+- Attempt 1: as built, pfet cascode bias 0.48 V below vdd and nfet cascode bias 0.46 V above vss: 0.1011%.
+- Attempt 2: pfet cascode bias 0.40 V below vdd (RPCAS 481 to 401 squares), for more room at the top:
+  0.1020%. The top was not what set the figure.
+- Attempt 3: both cascode biases at 0.40 V (RNCAS 230 to 200 squares as well): 0.0905%, and with the pfet bias
+  back at 0.48 V and only the nfet bias at 0.40 V, 0.0903%. Row headroom then missed: the nfet mirrors kept
+  34.6 mV at ff_hot (89.6 mV before) and 25.1 mV at the crossing ss_cold_rc_low (72.5 mV before), while at
+  ss_cold the least stayed the tail's 64.6 mV (signoff sim main at ff_hot and at that crossing). Not kept.
+- Attempt 4: the nfet bias halfway, at 0.44 V (RNCAS 219 squares), which keeps the mirrors at 69.6 mV at
+  ff_hot and 55.3 mV at ss_cold_rc_low: 0.1030%. Not kept.
+- Open: the nfet cascode bias trades the mirror's margin at ff_hot and low passives against the output's room
+  at ss_cold, and no value meets both. The figure follows from the restart's offset, which design review V1
+  shows to be out of reach. The row stays in signoff/pending with its figure.
