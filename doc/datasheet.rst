@@ -177,7 +177,7 @@ README's results, with the phase margins from the single stability runs recorded
    * - Inputs against their follower nodes in DC
      - at most 10 mV
      - 8.28 mV (ff_hot)
-     - 0.44 to 8.28 mV
+     - 0.09 to 8.28 mV
      - sign-off, op
    * - Least stack margin under the full-scale tone
      - at least 50 mV
@@ -186,7 +186,7 @@ README's results, with the phase margins from the single stability runs recorded
      - sign-off, main
    * - vcm against its divider tap in DC
      - at most 5 mV
-     - 0.138 mV (ss_cold)
+     - 0.448 mV (ss_cold)
      -
      - sign-off, op
    * - SAR tracking that the channel needs (to 20 uV)
@@ -220,8 +220,9 @@ README's results, with the phase margins from the single stability runs recorded
      - -0.42 to -0.12 dB loaded
      - model
 
-The model's rows come from single ``signoff sim signoff/visel.toml model`` runs at each corner, whose block
-runs simulate the extracted core (doc/architecture.rst). Loaded by the cmfb's sense resistors, the OTA gains
+The model's rows come from bench model in the sign-off run, whose block runs simulate the extracted core
+(doc/architecture.rst); single ``signoff sim signoff/visel.toml model`` runs at each corner gave the same
+figures. Loaded by the cmfb's sense resistors, the OTA gains
 nothing from k. The 1 % THD output at ss_cold is set by the collapse into the second stable state between
 0.50 V and 0.525 V rms of output.
 
@@ -333,7 +334,7 @@ inputs, are not met and stand in signoff/pending with their attempts (doc/design
      - Status
    * - Supply step 1.98 V to 1.62 V and back, common mode
      - at most 50 mV
-     - 21.16 mV (tt)
+     - 20.97 mV (tt)
      - met
    * - Supply step, offset
      - at most 10 mV
@@ -345,15 +346,15 @@ inputs, are not met and stand in signoff/pending with their attempts (doc/design
      - met
    * - Supply step, THD
      - at most 0.1 %
-     - 0.0319 % (ff_hot)
+     - 0.0317 % (ff_hot)
      - met
    * - Overload, ten times full scale for 2 ms, common mode
      - at most 50 mV
-     - 22.37 mV (ss_cold)
+     - 22.34 mV (ss_cold)
      - met
    * - Overload, offset
      - at most 10 mV
-     - 373.3 mV (ff_hot)
+     - 376.7 mV (ff_hot)
      - **not met**
    * - Overload, gain change
      - at most 0.5 dB
@@ -361,7 +362,7 @@ inputs, are not met and stand in signoff/pending with their attempts (doc/design
      - met
    * - Overload, THD
      - at most 0.1 %
-     - 0.102 % (ss_cold)
+     - 0.101 % (ss_cold)
      - **not met**
    * - Pressure step of +1 V on the stimulus, common mode
      - at most 50 mV
@@ -369,7 +370,7 @@ inputs, are not met and stand in signoff/pending with their attempts (doc/design
      - met
    * - Pressure step, offset
      - at most 10 mV
-     - 373.6 mV (ff_hot)
+     - 373.5 mV (ff_hot)
      - **not met**
    * - Pressure step, gain change
      - at most 0.5 dB
@@ -381,11 +382,11 @@ inputs, are not met and stand in signoff/pending with their attempts (doc/design
      - met
    * - Tone ramped to 1 V rms of output and back, common mode
      - at most 50 mV
-     - 9.34 mV (ss_cold)
+     - 9.10 mV (ss_cold)
      - met
    * - Ramp, offset
      - at most 10 mV
-     - 19.05 mV (ff_hot)
+     - 19.07 mV (ff_hot)
      - **not met**
    * - Ramp, gain change
      - at most 0.5 dB
@@ -393,7 +394,7 @@ inputs, are not met and stand in signoff/pending with their attempts (doc/design
      - met
    * - Ramp, THD
      - at most 0.1 %
-     - 0.0178 % (ss_cold)
+     - 0.0196 % (ss_cold)
      - met
 
 An overload or a pressure step restarts the channel. The restart empties Cf while the tone plays, and the

@@ -28,71 +28,73 @@ and loads carry only 1-k of it and add less noise.
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, every figure
 with its run, the offset and PSRR before trim, the SAR tracking that the channel needs, and the main curves.
 
-Figures from `bash .ci/run` on a clean clone of commit 34793e9 (signoff 1.6c, 8 cores, 1365 s in all, 1314 s
+Figures from `bash .ci/run` on a clean clone of commit e514d4f (signoff 1.6c, 8 cores, 1946 s in all, 1806 s
 for the rows of signoff/visel.toml), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot
 (1.98 V, 70 C, res and cap low), with 20 mismatch samples a corner for psrr and 5 at tt for startup_mm. The
-verdict was SIGNOFF OPEN for signoff/visel.toml and SIGNOFF PASS for signoff/core.toml. Every row judged the
-extracted core (ota with its cmfb, drawn in Magic, capacitance-only extraction) inside a frame that is still
-schematic (pseudores, trim, biasgen and startup with estimated wire loads), although signoff's own table calls
-every netlist "schematic". The noise row is an estimate from .noise, with the pseudo-resistors on the kit's
-charge-based noise model (doc/noise_checks.rst). signoff noted that the operating points of benches main, psrr,
-stability, supply_step, overload, pressure and clip converged only by ngspice's transient fallback.
+verdict was SIGNOFF OPEN for signoff/visel.toml and SIGNOFF PASS for signoff/core.toml. Every transistor row
+judged the extracted core (ota with its cmfb, drawn in Magic, capacitance-only extraction) inside a frame that is
+still schematic (pseudores, trim, biasgen and startup with estimated wire loads), although signoff's own table
+calls every netlist "schematic". The rows dr_typ, model_noise, dr_worst, out_1pct and k_gain come from the
+model (bench model in the same run), whose block runs simulate the extracted core as well (doc/architecture.rst).
+The noise row is an estimate from .noise, with the pseudo-resistors on the kit's charge-based noise model
+(doc/noise_checks.rst). signoff noted that the operating points of benches main, psrr, stability, op, overload,
+pressure, clip and tone converged only by ngspice's transient fallback.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| gain | at least -1 at most 1 dB | -0.7204 dB | ss_cold | -0.7204 to 0.6859 | met |
-| f_low | at most 5 Hz | 0.3646 Hz | ff_hot | 0.001176 to 0.3646 | met |
-| f_high | at least 40000 Hz | 2.304e+06 Hz | ss_cold | 2.304e+06 to 2.467e+06 | met |
-| noise | at most 20 uV | 14.35 uV | ff_hot | 9.078 to 14.35 | met |
-| thd | at most 0.1 % | 0.01851 % | ss_cold | 0.002978 to 0.01851 | met |
-| psrr | at least 40 dB | 52.17 dB | ss_cold sample 19 | 52.17 to 94.99 | met |
-| supply | at most 250 uA | 152.1 uA | tt | 152.1 to 152.1 | met |
-| main_typ | at least -1 at most 1 dB | -0.009138 dB | tt | -0.009138 to -0.009138 | met |
+| gain | at least -1 at most 1 dB | -0.7204 dB | ss_cold | -0.7204 to 0.6857 | met |
+| f_low | at most 5 Hz | 0.3646 Hz | ff_hot | 0.001178 to 0.3646 | met |
+| f_high | at least 40000 Hz | 2.305e+06 Hz | ss_cold | 2.305e+06 to 2.468e+06 | met |
+| noise | at most 20 uV | 14.36 uV | ff_hot | 9.078 to 14.36 | met |
+| thd | at most 0.1 % | 0.01846 % | ss_cold | 0.002976 to 0.01846 | met |
+| psrr | at least 40 dB | 51.83 dB | ss_cold sample 5 | 51.83 to 98.74 | met |
+| supply | at most 250 uA | 152.1 uA | tt |  | met |
+| main_typ | at least -1 at most 1 dB | -0.009138 dB | tt |  | met |
 | main | at least -1 at most 1 dB | 0.716 dB | ff_hot | -0.7081 to 0.716 | met |
-| pm_main | at least 60 deg | 77.15 deg | tt | 77.15 to 77.41 | met |
+| pm_main | at least 60 deg | 77.14 deg | tt | 77.14 to 77.41 | met |
 | pm_cmfb | at least 45 deg | 62.47 deg | ff_hot | 62.47 to 64.61 | met |
 | startup | at most 1000 us | 26.34 us | tt | 21.34 to 26.34 | met |
 | startup_mm | at most 1000 us | 26.34 us | tt sample 2 | 21.34 to 26.34 | met |
-| dr_typ | at least 85 dB | 100.3 dB | tt | 100.3 to 100.3 | met in single runs of bench model |
-| model_noise | at most 1.5 dB | 0.27 dB | tt | 0.10 to 0.27 | met in single runs of bench model before the schematics were redrawn; at ss_cold bench model now stops (65.7% THD at the lowest sweep level), pending |
-| dr_worst | at least 85 dB | 94.89 dB | ss_cold | 94.89 to 100.3 | met in single runs of bench model before the schematics were redrawn (stretch) |
-| out_1pct | at least 0.6 V | 0.4998 V | ss_cold | 0.4998 to 1.057 | not met at ss_cold in single runs (stretch) |
-| k_gain | shown dB | -0.4160 dB | ss_cold | -0.4160 to -0.1171 | shown in single runs of bench model (stretch) |
-| dc_inputs | at most 10 mV | 8.279 mV | ff_hot | 0.4408 to 8.279 | met |
-| headroom | at least 50 mV | 64.8 mV | ss_cold | 64.8 to 111.2 | met |
-| step_cm | at most 50 mV | 21.16 mV | tt | 10.65 to 21.16 | met |
-| step_offset | at most 10 mV | 293.9 mV | ss_cold | 0.5447 to 293.9 | not met, pending |
-| step_gain | at most 0.5 dB | 0.01221 dB | ff_hot | 0.003111 to 0.01221 | met |
-| step_thd | at most 0.1 % | 0.03191 % | ff_hot | 0.003698 to 0.03191 | met |
-| overload_cm | at most 50 mV | 22.37 mV | ss_cold | 2.231 to 22.37 | met |
-| overload_offset | at most 10 mV | 373.3 mV | ff_hot | 305.2 to 373.3 | not met, pending |
-| overload_gain | at most 0.5 dB | 0.01572 dB | ss_cold | 0.002146 to 0.01572 | met |
-| overload_thd | at most 0.1 % | 0.102 % | ss_cold | 0.02194 to 0.102 | not met, pending |
-| pressure_cm | at most 50 mV | 10.66 mV | ss_cold | 2.237 to 10.66 | met |
-| pressure_offset | at most 10 mV | 373.6 mV | ff_hot | 299.9 to 373.6 | not met, pending |
-| pressure_gain | at most 0.5 dB | 0.003893 dB | ss_cold | 0.001969 to 0.003893 | met |
-| pressure_thd | at most 0.1 % | 0.03487 % | ff_hot | 0.01346 to 0.03487 | met |
-| clip_cm | at most 50 mV | 9.34 mV | ss_cold | 2.058 to 9.34 | met |
-| clip_offset | at most 10 mV | 19.05 mV | ff_hot | 1.613 to 19.05 | not met, pending |
-| clip_gain | at most 0.5 dB | 0.0004844 dB | ff_hot | 0.000137 to 0.0004844 | met |
-| clip_thd | at most 0.1 % | 0.01784 % | ss_cold | 0.003209 to 0.01784 | met |
-| dc_vcm | at most 5 mV | 0.138 mV | ss_cold | 0.0000068 to 0.138 | met |
+| dr_typ | at least 85 dB | 100.3 dB | tt |  | met |
+| model_noise | at most 1.5 dB | 0.2749 dB | tt | 0.09579 to 0.2749 | met |
+| dr_worst | at least 85 dB | 94.89 dB | ss_cold | 94.89 to 100.3 | met (stretch) |
+| out_1pct | at least 0.6 V | 0.4998 V | ss_cold | 0.4998 to 1.057 | not met at ss_cold (stretch) |
+| k_gain | shown | -0.4152 dB | ss_cold | -0.4152 to -0.1171 | shown (stretch) |
+| dc_inputs | at most 10 mV | 8.28 mV | ff_hot | 0.0905 to 8.28 | met |
+| headroom | at least 50 mV | 64.81 mV | ss_cold | 64.81 to 111.2 | met |
+| step_cm | at most 50 mV | 20.97 mV | tt | 12.07 to 20.97 | met |
+| step_offset | at most 10 mV | 293.9 mV | ss_cold | 0.6823 to 293.9 | not met, pending |
+| step_gain | at most 0.5 dB | 0.0122 dB | ff_hot | 0.003117 to 0.0122 | met |
+| step_thd | at most 0.1 % | 0.03172 % | ff_hot | 0.004296 to 0.03172 | met |
+| overload_cm | at most 50 mV | 22.34 mV | ss_cold | 2.232 to 22.34 | met |
+| overload_offset | at most 10 mV | 376.7 mV | ff_hot | 304.9 to 376.7 | not met, pending |
+| overload_gain | at most 0.5 dB | 0.01566 dB | ss_cold | 0.002147 to 0.01566 | met |
+| overload_thd | at most 0.1 % | 0.1011 % | ss_cold | 0.02181 to 0.1011 | not met, pending |
+| pressure_cm | at most 50 mV | 10.66 mV | ss_cold | 2.236 to 10.66 | met |
+| pressure_offset | at most 10 mV | 373.5 mV | ff_hot | 299.9 to 373.5 | not met, pending |
+| pressure_gain | at most 0.5 dB | 0.003898 dB | ss_cold | 0.001962 to 0.003897 | met |
+| pressure_thd | at most 0.1 % | 0.03495 % | ff_hot | 0.01405 to 0.03494 | met |
+| clip_cm | at most 50 mV | 9.104 mV | ss_cold | 2.058 to 9.104 | met |
+| clip_offset | at most 10 mV | 19.07 mV | ff_hot | 2.78 to 19.07 | not met, pending |
+| clip_gain | at most 0.5 dB | 0.000484 dB | ff_hot | 0.0003767 to 0.000484 | met |
+| clip_thd | at most 0.1 % | 0.01963 % | ss_cold | 0.003215 to 0.01963 | met |
+| dc_vcm | at most 5 mV | 0.4476 mV | ss_cold | 1.026e-05 to 0.4476 | met |
+| low_tone_thd | at most 0.1 % | 0.02621 % | ff_hot stim_hz=100 | 0.001199 to 0.02621 | met |
 
-`signoff run signoff/core.toml` passes on the drawn core: no DRC error (Magic's full rules and the kit's KLayout
-deck), an LVS match of 70 devices and 16 ports, 52415 um2, and row core_noise at 14.32 uV at worst (ff_hot). The
-model rows come from single `signoff sim signoff/visel.toml model` runs at each corner, after that CI run (model,
-with the extracted core in its block runs; doc/architecture.rst). Bench model takes 43 s to 56 s of one core a
-corner. A later clean-clone CI run (commit aeb881a, after the hand-drawn schematics, the spicelib reader and
-the 0.35 vdd stuck-output threshold) ended SIGNOFF FAIL: bench model stopped at ss_cold, and signoff read the
-out_of_reach entries as file names. Both are handled in signoff/pending and signoff/visel.toml since, and CI has
-not run again.
+`signoff run signoff/core.toml` passed in the same run on the drawn core: no DRC error (Magic's full rules and
+the kit's KLayout deck), an LVS match of 70 devices and 16 ports, 52415 um2 with 2450 fF of extracted wiring,
+row core_noise at 14.36 uV at worst (ff_hot), and its planted layout fault caught by LVS. Both planted faults of
+signoff/visel.toml were caught: well_on_input by row dc_inputs at 11.0 mV against 10 mV at ff_hot only (a thin
+margin, doc/design_review.rst), and trim_bus_reversed by row model_noise at 4.1 dB to 6.6 dB against 1.5 dB.
 
 The offset rows of the events miss. After the overload burst and the pressure step the supervisor restarts
 the channel while the tone plays, so the output keeps the stimulus of the moment the fast-settle switches open,
 and no release brings that under 10 mV within 1 ms (doc/design_review.rst, case V1; three recorded attempts in
 doc/failures.rst). The supply step at ss_cold and clipping at ff_hot lose charge from Cf without a restart
 (cases E1 and E2). The other figures of every event are met but for THD after the overload at ss_cold, at
-0.102%.
+0.101%, which follows from the restart's offset: the nfet cascode bias that meets it takes the mirrors under
+row headroom at ff_hot (three recorded attempts in doc/failures.rst). These rows stay in signoff/pending with
+their figures.
 
 At tt the channel draws 152 uA enabled and idle and 2.24 uA in power-down, which includes the bench's 2 uA
 reference current, now taken to vss inside the IP (bench supply, tt). The crossings of the specification's
@@ -136,8 +138,8 @@ as well.
 The test command is `make check`: the pytest known-answer tests of the measurement code, then
 `signoff run` on signoff/core.toml and signoff/visel.toml. signoff is a tool this project needs and does not contain. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending, which CI prints. CI on a clean clone took 1365 s on this 8-core machine
-(commit 34793e9), under the 30 minutes that CI aims at.
+signoff/pending, which CI prints. CI on a clean clone took 1946 s on this 8-core machine (commit e514d4f),
+above the 30 minutes that CI aims at; the rows of signoff/visel.toml take 1806 s of it.
 
 ## Layout of the repository
 
