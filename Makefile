@@ -87,7 +87,8 @@ known-answers: netlist $(VENV)/installed
 
 # Runs behind doc/datasheet.rst and its plots, two at a time: the transfer, noise, SAR tracking and trim
 # capacitance at the three corners, 20 mismatch samples of psrr (with the DC offset) at each, and the THD sweeps
-# at ss_cold, the worst corner of row thd. About 17 minutes on 2 cores. A sweep point whose channel restarted
+# at ss_cold, the worst corner of row thd. The level sweep names its 1 kHz, since row low_tone_thd gives bench
+# tone 100 Hz and 200 Hz. About 30 minutes on 2 cores. A sweep point whose channel restarted
 # fails its run, and the sweeps go on so that the datasheet can list it.
 SHEET   := $(OUTSIDE)/sheet
 CORNERS := tt,ss_cold,ff_hot
@@ -98,7 +99,8 @@ datasheet: netlist layout $(VENV)/installed
 	@mkdir -p $(SHEET)
 	signoff sim signoff/visel.toml ac noise tracking psrr trim_cap --corner $(CORNERS) -j 2 --out $(SHEET)/corners \
 	  > $(SHEET)/corners.log 2>&1 || { tail -n 20 $(SHEET)/corners.log; exit 1; }
-	signoff sim signoff/visel.toml tone --corner ss_cold --at stim_peak=$(LEVELS) -j 2 --out $(SHEET)/levels \
+	signoff sim signoff/visel.toml tone --corner ss_cold --at stim_hz=1000 --at stim_peak=$(LEVELS) -j 2 \
+	  --out $(SHEET)/levels \
 	  > $(SHEET)/levels.log 2>&1 || echo "some runs of the level sweep failed; tools/datasheet.py lists them"
 	signoff sim signoff/visel.toml tone --corner ss_cold --at stim_hz=$(TONES) -j 2 --out $(SHEET)/tones \
 	  > $(SHEET)/tones.log 2>&1 || echo "some runs of the frequency sweep failed; tools/datasheet.py lists them"

@@ -126,8 +126,8 @@ README's results, with the phase margins from the single stability runs recorded
      - datasheet, ac
    * - Output noise, 20 Hz to 20 kHz (estimate from .noise)
      - at most 20 uV rms
-     - 14.35 uV (ff_hot)
-     - 9.08 to 14.35 uV
+     - 14.36 uV (ff_hot)
+     - 9.08 to 14.36 uV
      - datasheet, noise
    * - THD at full scale, 1 kHz, SAR samples
      - at most 0.1 %
@@ -251,8 +251,9 @@ Distortion
 
 Bench tone drives the channel from power-down, starts a tone 0.3 ms after enable, and takes THD and gain from
 the last four whole periods of the continuous differential output, with the SAR switch held closed (2 pF
-attached). It is run at ss_cold, the worst corner of row thd, where the SAR-sampled THD at full scale is
-0.0185 % and the continuous output gives 0.0165 %.
+attached). Its post refuses a record in which the supervisor's alarm rose after the tone started. It is run at
+ss_cold, the worst corner of row thd, where the SAR-sampled THD at full scale is 0.0185 % and the continuous
+output gives 0.0166 %.
 
 .. list-table::
    :header-rows: 1
@@ -268,19 +269,19 @@ attached). It is run at ss_cold, the worst corner of row thd, where the SAR-samp
      - 0.0054 %
    * - 177 mV rms
      - 163 mV rms
-     - 0.0104 %
+     - 0.0103 %
    * - 250 mV rms
      - 230 mV rms
-     - 0.0165 %
+     - 0.0166 %
    * - 350 mV rms
-     - restarted, then both outputs at vdd (before the fix, see below)
-     - failed
+     - 322 mV rms
+     - 0.0306 %
    * - 420 mV rms
      - 387 mV rms
-     - 0.049 %
+     - 0.0489 %
    * - 500 mV rms
      - 461 mV rms
-     - 0.095 %
+     - 0.0941 %
 
 .. list-table::
    :header-rows: 1
@@ -288,34 +289,31 @@ attached). It is run at ss_cold, the worst corner of row thd, where the SAR-samp
    * - Frequency (250 mV rms stimulus)
      - THD
    * - 20 Hz
-     - 0.0157 %
+     - 0.0158 %
    * - 50 Hz
-     - 0.0157 %
+     - 0.0158 %
    * - 100 Hz
-     - 0.0158 % (restarted before the fix, see below)
+     - 0.0158 %
    * - 200 Hz
-     - 0.0168 % (restarted before the fix, see below)
+     - 0.0168 %
    * - 500 Hz
-     - 0.0163 %
+     - 0.0164 %
    * - 1 kHz
-     - 0.0165 %
+     - 0.0166 %
    * - 2 kHz
      - 0.0167 %
    * - 5 kHz
      - 0.0173 %
    * - 10 kHz
-     - 0.0191 %
+     - 0.0190 %
    * - 20 kHz
-     - 0.0217 %
+     - 0.0229 %
 
-THD stays under 0.022 % at full scale at every frequency tried and reaches 0.1 % near 460 mV rms of output at
-1 kHz. The sweeps above ran with the stuck-output detector at 0.4 vdd. At ss_cold the full-scale tone takes each
-output to about 0.64 V, under that threshold, so at 100 Hz and 200 Hz, and at 350 mV rms of stimulus at 1 kHz,
-the supervisor restarted the channel while the tone played (doc/failures.rst). The threshold is now 0.35 vdd.
-The 100 Hz and 200 Hz points above are single ``signoff sim`` runs of bench tone after the change (extracted
-core), which also gave 0.029 % and 0.031 % with 350 mV rms of stimulus at 100 Hz and 200 Hz. The 1 kHz point at
-350 mV rms was not run again. Row low_tone_thd now holds a full-scale tone at 100 Hz and 200 Hz at every corner.
-The plot doc/thd.png still shows the sweep with the old threshold.
+THD stays under 0.023 % at full scale at every frequency tried and reaches 0.1 % near 460 mV rms of output at
+1 kHz. Above full scale at low frequency the channel does not hold: at 100 Hz and 200 Hz with 420 mV and
+500 mV rms of stimulus (387 mV and 461 mV rms of output) the supervisor's alarm rose while the tone played, so
+the channel may restart there (doc/failures.rst, signoff/pending). With 350 mV rms of stimulus at those
+frequencies THD was 0.0288 % and 0.0310 %.
 
 Recovery after events
 ---------------------
@@ -522,7 +520,10 @@ Reproducing the figures
 -----------------------
 
 ``make datasheet`` runs the benches above through ``signoff sim`` into build/outside/sheet, two at a time, in
-about 17 minutes on 2 cores, and then tools/datasheet.py, which prints the tables' figures and redraws
+about 30 minutes on 2 cores, and then tools/datasheet.py, which prints the tables' figures and redraws
 gain_phase.png, noise.png and thd.png. No CI row reads benches tone and tracking, or the offset of bench psrr.
 The script stops with an error on a missing run, a missing figure, or a mismatch sample outside the working
-state. It lists a sweep point whose run failed with the run's reason.
+state. It lists a sweep point whose run failed with the run's reason. The figures here come from one ``make datasheet`` on commit 3104714, whose level sweep
+fell to the 100 Hz and 200 Hz that row low_tone_thd sets for bench tone; the target now pins 1 kHz, and that
+sweep was run again by its line before tools/datasheet.py. The 100 Hz and 200 Hz runs gave the alarm cases
+above.

@@ -431,3 +431,22 @@ THD after the overload at ss_cold
 - Open: the nfet cascode bias trades the mirror's margin at ff_hot and low passives against the output's room
   at ss_cold, and no value meets both. The figure follows from the restart's offset, which design review V1
   shows to be out of reach. The row stays in signoff/pending with its figure.
+
+Restarts on tones above full scale at low frequency
+---------------------------------------------------
+
+- Failed: at ss_cold, 100 Hz and 200 Hz, with 420 mV and 500 mV rms of stimulus (387 mV and 461 mV rms of
+  output, above full scale and under clipping), the supervisor's alarm rose in the troughs of the tone, and at
+  100 Hz the channel restarted every few tens of ms (outputs to 11 mV, then back with 0.3 V to 0.5 V of
+  differential offset), so bench tone refused the records (the level sweep of make datasheet, which fell to the
+  100 Hz and 200 Hz of row low_tone_thd; extracted core). At 1 kHz every level up to 500 mV rms ran with the
+  alarm low (0.094% THD at 461 mV rms of output), and at 350 mV rms of stimulus THD was 0.029% and 0.031% at
+  100 Hz and 200 Hz.
+- Cause: the stuck-output detector keys on time alone. It compares the lower output with 0.35 vdd and attacks
+  over about 600 us, so that a 1 kHz tone clipping on its troughs does not act. At 100 Hz a trough below
+  0.35 vdd lasts several ms, as long as an output held low after a pressure step, and the detector cannot tell
+  the two apart. A full-scale tone's troughs reach 0.39 vdd and stay clear.
+- Open: no fix was tried. Telling a held output from a slow tone needs another criterion than time (for example
+  the common mode of both outputs, or the inputs leaving virtual ground), which changes the supervisor and so
+  the architecture, with a design review first. No row holds this case yet: the clip event runs at 1 kHz only.
+  It stands in signoff/pending as a row not built.

@@ -53,11 +53,12 @@ def printed(folder, *names):
     return [values[name] for name in names]
 
 
-def swept(root, bench, parameter, *names):
-    """Each point of an --at sweep at ss_cold as (swept value, figures or None, reason). A run whose post script
-    refused the record (a channel that restarted, say) is a failed point with its reason, and a run with neither
-    figures nor a reason is an error."""
-    folders = sorted((root / "spec" / bench).glob(f"ss_cold_{parameter}_*"),
+def swept(root, bench, parameter, *names, fixed=""):
+    """Each point of an --at sweep at ss_cold as (swept value, figures or None, reason). fixed is the part of the
+    run folders' names that a second --at pins (stim_hz_1000.0_), so that runs at another value are not read. A
+    run whose post script refused the record (a channel that restarted, say) is a failed point with its reason,
+    and a run with neither figures nor a reason is an error."""
+    folders = sorted((root / "spec" / bench).glob(f"ss_cold_{fixed}{parameter}_*"),
                      key=lambda folder: float(folder.name.rsplit("_", 1)[1]))
     if len(folders) < 3:
         raise SheetError(f"{root}: only {len(folders)} runs of the {parameter} sweep")
@@ -152,7 +153,7 @@ def noise(root, doc):
 
 
 def thd(levels, tones, doc):
-    by_level = swept(levels, "tone", "stim_peak", "out_rms_mv", "gain_db", "thd_pct")
+    by_level = swept(levels, "tone", "stim_peak", "out_rms_mv", "gain_db", "thd_pct", fixed="stim_hz_1000.0_")
     by_tone = swept(tones, "tone", "stim_hz", "thd_pct")
     gain = 10 ** (np.median([figures[1] for _, figures, _ in by_level if figures]) / 20)
 

@@ -111,7 +111,10 @@ Ports, blocks and the start-up sequence are described in doc/architecture.rst. T
 While enabled, a supervisor in startup restarts the start-up sequence when the loop leaves regulation
 (overload, a pressure step, the OTA's second stable state with both outputs at vdd) and closes the vcm bypass
 alone when vcm parts from its divider after a supply step. A restart empties Cf, so while a signal plays it
-leaves the stimulus of that moment on the output as an offset, which decays only over seconds.
+leaves the stimulus of that moment on the output as an offset, which decays only over seconds. The
+stuck-output detector keys on time alone, so at ss_cold a tone above full scale at 100 Hz or 200 Hz (387 mV rms
+of output and more) trips it in its troughs and restarts the channel; full-scale tones do not (make datasheet's
+level sweep, doc/failures.rst).
 
 ## Running it
 
@@ -125,7 +128,7 @@ On a fresh machine with the kit under $PDK_ROOT, xschem, Magic, ngspice and sign
 | outside CI: each block's shortest bench at the specification's crossings | `make crossings` |
 | outside CI: known-answer noise benches | `make known-answers` |
 | the leaf netlists from cells/*.sch (build/cells/) | `make netlist` |
-| outside CI: the runs and plots of doc/datasheet.rst, about 17 minutes on 2 cores | `make datasheet` |
+| outside CI: the runs and plots of doc/datasheet.rst, about 30 minutes on 2 cores | `make datasheet` |
 | the core's layout (build/layout/core.gds) | `make layout` |
 | outside CI: the picture doc/core_layout.png | `make picture` |
 | outside CI: branch currents and k on the schematic core | `signoff sim signoff/visel.toml currents --corner tt --schematic` |
