@@ -28,17 +28,17 @@ and loads carry only 1-k of it and add less noise.
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, every figure
 with its run, the offset and PSRR before trim, the SAR tracking that the channel needs, and the main curves.
 
-Figures from `bash .ci/run` on a clean clone of commit e514d4f (signoff 1.6c, 8 cores, 1946 s in all, 1806 s
-for the rows of signoff/visel.toml), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot
-(1.98 V, 70 C, res and cap low), with 20 mismatch samples a corner for psrr and 5 at tt for startup_mm. The
-verdict was SIGNOFF OPEN for signoff/visel.toml and SIGNOFF PASS for signoff/core.toml. Every transistor row
-judged the extracted core (ota with its cmfb, drawn in Magic, capacitance-only extraction) inside a frame that is
-still schematic (pseudores, trim, biasgen and startup with estimated wire loads), although signoff's own table
-calls every netlist "schematic". The rows dr_typ, model_noise, dr_worst, out_1pct and k_gain come from the
-model (bench model in the same run), whose block runs simulate the extracted core as well (doc/architecture.rst).
-The noise row is an estimate from .noise, with the pseudo-resistors on the kit's charge-based noise model
-(doc/noise_checks.rst). signoff noted that the operating points of benches main, psrr, stability, op, overload,
-pressure, clip and tone converged only by ngspice's transient fallback.
+Figures from `bash .ci/run` on a clean clone of commit e514d4f (signoff 1.6c, 8 cores, 1946 s in all, 1806 s for
+the rows of signoff/visel.toml; the run of commit 3ff90fc gave the same figures in 2109 s), at tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low), with 20 mismatch samples a
+corner for psrr and 5 at tt for startup_mm. The verdict was SIGNOFF OPEN for signoff/visel.toml and SIGNOFF PASS
+for signoff/core.toml. Every transistor row judged the extracted core (ota with its cmfb, drawn in Magic,
+capacitance-only extraction) inside a frame that is still schematic (pseudores, trim, biasgen and startup with
+estimated wire loads), although signoff's own table calls every netlist "schematic". The rows dr_typ, model_noise,
+dr_worst, out_1pct and k_gain come from the model (bench model in the same run), whose block runs simulate the
+extracted core as well (doc/architecture.rst). The noise row is an estimate from .noise, with the pseudo-resistors
+on the kit's charge-based noise model (doc/noise_checks.rst). signoff noted that the operating points of benches
+main, psrr, stability, op, overload, pressure, clip and tone converged only by ngspice's transient fallback.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -141,8 +141,9 @@ as well.
 The test command is `make check`: the pytest known-answer tests of the measurement code, then
 `signoff run` on signoff/core.toml and signoff/visel.toml. signoff is a tool this project needs and does not contain. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending, which CI prints. CI on a clean clone took 1946 s on this 8-core machine (commit e514d4f),
-above the 30 minutes that CI aims at; the rows of signoff/visel.toml take 1806 s of it.
+signoff/pending, which CI prints. CI on a clean clone took 1946 s (commit e514d4f) and 2109 s (commit 3ff90fc)
+on this 8-core machine, above the 30 minutes that CI aims at; the rows of signoff/visel.toml take 1806 s and
+1980 s of it.
 
 ## Layout of the repository
 
