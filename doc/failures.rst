@@ -380,8 +380,8 @@ Restart pulse stepped over by bench tone
   so it was not replayed.
 - Fix: bench tone saves the alarm, and its post voids a record in which the alarm rose after the tone started.
   Bench tone at ss_cold then gave 0.0158% and 0.0168% THD at 100 Hz and 200 Hz at full scale, with the alarm
-  low throughout (signoff sim, extracted core). The event benches step by 50 ns at most; ramp and supply step
-  by up to 200 ns, which was not shown to resolve the pulse.
+  low throughout (signoff sim, extracted core). The event benches (supply_step, overload, pressure, clip) step
+  by 50 ns at most; benches ramp and supply step by up to 200 ns, which was not shown to resolve the pulse.
 
 psrr sample in a false state after the threshold change
 -------------------------------------------------------
@@ -414,7 +414,9 @@ THD after the overload at ss_cold
 ---------------------------------
 
 - Failed: overload_thd 0.101% to 0.102% at ss_cold against 0.1% (0.022% at tt, 0.035% at ff_hot), with
-  0.0187% before the burst (signoff run of signoff/visel.toml, and signoff sim overload at ss_cold).
+  0.0187% before the burst (signoff run of signoff/visel.toml, and signoff sim overload at ss_cold; extracted
+  core, schematic frame). Each attempt below is a signoff sim of overload at ss_cold on a copy with the changed
+  bias, and the headroom figures are signoff sim of main on the same copies (extracted core, schematic frame).
 - Cause: the restart during the burst leaves about 305 mV of differential offset on Cf (overload_offset). In
   the window after the burst the outputs span 0.79 V to 1.15 V on the p side and 0.52 V to 0.81 V on the n
   side at 1.62 V, so the full-scale tone runs one output into the top of its stack and the other into the
@@ -425,7 +427,7 @@ THD after the overload at ss_cold
 - Attempt 3: both cascode biases at 0.40 V (RNCAS 230 to 200 squares as well): 0.0905%, and with the pfet bias
   back at 0.48 V and only the nfet bias at 0.40 V, 0.0903%. Row headroom then missed: the nfet mirrors kept
   34.6 mV at ff_hot (89.6 mV before) and 25.1 mV at the crossing ss_cold_rc_low (72.5 mV before), while at
-  ss_cold the least stayed the tail's 64.6 mV (signoff sim main at ff_hot and at that crossing). Not kept.
+  ss_cold the least stayed the tail's 64.6 mV (main at ss_cold, at ff_hot and at that crossing). Not kept.
 - Attempt 4: the nfet bias halfway, at 0.44 V (RNCAS 219 squares), which keeps the mirrors at 69.6 mV at
   ff_hot and 55.3 mV at ss_cold_rc_low: 0.1030%. Not kept.
 - Open: the nfet cascode bias trades the mirror's margin at ff_hot and low passives against the output's room
@@ -437,8 +439,9 @@ Restarts on tones above full scale at low frequency
 
 - Failed: at ss_cold, 100 Hz and 200 Hz, with 420 mV and 500 mV rms of stimulus (387 mV and 461 mV rms of
   output, above full scale and under clipping), the supervisor's alarm rose in the troughs of the tone, and at
-  100 Hz the channel restarted every few tens of ms (outputs to 11 mV, then back with 0.3 V to 0.5 V of
-  differential offset), so bench tone refused the records (the level sweep of make datasheet, which fell to the
+  100 Hz the channel restarted twice in the 62 ms record at 420 mV rms and once at 500 mV rms (outputs to
+  11 mV, then back with 0.3 V to 0.5 V of differential offset; the 200 Hz records were not read for
+  restarts), so bench tone refused the records (the level sweep of make datasheet, which fell to the
   100 Hz and 200 Hz of row low_tone_thd; extracted core). At 1 kHz every level up to 500 mV rms ran with the
   alarm low (0.094% THD at 461 mV rms of output), and at 350 mV rms of stimulus THD was 0.029% and 0.031% at
   100 Hz and 200 Hz.
@@ -450,3 +453,13 @@ Restarts on tones above full scale at low frequency
   the common mode of both outputs, or the inputs leaving virtual ground), which changes the supervisor and so
   the architecture, with a design review first. No row holds this case yet: the clip event runs at 1 kHz only.
   It stands in signoff/pending as a row not built.
+
+Datasheet's level sweep at the wrong frequency
+----------------------------------------------
+
+- Failed: make datasheet's THD sweep over output level ran at 100 Hz and 200 Hz instead of 1 kHz, 14 runs in
+  place of 7, and tools/datasheet.py stopped with "only 0 runs of the stim_peak sweep".
+- Cause: row low_tone_thd gives bench tone stim_hz = [100, 200], and the target's --at stim_peak left stim_hz
+  to the row, so signoff swept both.
+- Fix: the target pins --at stim_hz=1000, and tools/datasheet.py reads only run folders named with that
+  frequency, so a sweep at another frequency stops it rather than entering the tables.

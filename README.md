@@ -114,7 +114,7 @@ alone when vcm parts from its divider after a supply step. A restart empties Cf,
 leaves the stimulus of that moment on the output as an offset, which decays only over seconds. The
 stuck-output detector keys on time alone, so at ss_cold a tone above full scale at 100 Hz or 200 Hz (387 mV rms
 of output and more) trips it in its troughs and restarts the channel; full-scale tones do not (make datasheet's
-level sweep, doc/failures.rst).
+level sweep, extracted core, schematic frame; doc/failures.rst).
 
 ## Running it
 
