@@ -198,3 +198,40 @@ def test_least_margins_with_a_garbled_margin_fail():
         measure.least_margins(time, {"a": np.ones(100)}, np.array([0.5]))
     with pytest.raises(measure.MeasureError, match="no margin"):
         measure.least_margins(time, {}, np.array([0.5]))
+
+
+def settle_line(starts, width=20e-6, length=6e-3, step=1e-6):
+    time = np.arange(0, length, step)
+    line = np.zeros_like(time)
+    for start in starts:
+        line[(time >= start) & (time < start + width)] = 1.8
+    return time, line
+
+
+def test_restarts_after_the_start_up_are_counted():
+    time, line = settle_line([0.0, 1.5e-3, 3.25e-3])
+    assert measure.count_restarts(time, line, 1.8, after=0.1e-3) == 2
+    assert measure.count_restarts(time, line, 1.8) == 2
+
+
+def test_a_restart_seen_by_one_point_of_a_coarse_step_counts():
+    time, line = settle_line([2e-3], width=20e-6, step=10e-6)
+    assert measure.count_restarts(time, line, 1.8) == 1
+
+
+def test_no_restart_reads_zero():
+    time, line = settle_line([])
+    assert measure.count_restarts(time, line, 1.8) == 0
+
+
+def test_restart_count_outside_the_record_fails():
+    time, line = settle_line([1e-3])
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        measure.count_restarts(time, line, 1.8, after=7e-3)
+
+
+def test_restart_count_of_a_garbled_line_fails():
+    time, line = settle_line([1e-3])
+    line[5] = np.inf
+    with pytest.raises(measure.MeasureError, match="finite"):
+        measure.count_restarts(time, line, 1.8)

@@ -26,6 +26,24 @@ def falling_edges(time, clock, threshold):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def rising_edges(time, wave, threshold):
+    """Times at which the waveform crosses the threshold going up, by linear interpolation."""
+    return falling_edges(time, -np.asarray(wave, float), -threshold)
+
+
+def count_restarts(time, settle, supply, after=0.0):
+    """Restarts of the start-up sequence after `after`, counted as rises of the settle line through half the
+    supply. The settle line holds the fast-settle switches closed for about 20 us on each restart, a level and not
+    a pulse, so a coarse time step still sees it."""
+    settle = np.asarray(settle, float)
+    if not np.all(np.isfinite(settle)):
+        raise MeasureError("the settle line holds a value that is not a finite number")
+    if not 0 <= after < np.asarray(time, float)[-1]:
+        raise MeasureError(f"the count starts at {after * 1e3:g} ms, outside the record")
+    edges = rising_edges(time, settle, supply / 2)
+    return int(np.count_nonzero(edges > after))
+
+
 def sample(time, wave, instants):
     """The waveform at each instant, interpolated; every instant must lie inside the record."""
     time, instants = np.asarray(time, float), np.asarray(instants, float)
