@@ -511,6 +511,117 @@ cases came after the design, from the runs, and not from a review of a plan.
      - Not fixed. Three attempts on the release are recorded.
      - rows overload_offset, pressure_offset; doc/failures.rst
 
+Seventh review: one stable state
+--------------------------------
+
+A review of the running channel (commit 1dc75fd, extracted core, schematic frame) found the cases K1 to K7.
+They led to a changed plan: an overflow device in the OTA that removes the second stable state by construction,
+a supervisor that keeps only what the start-up and the pressure step need, an enable input with hysteresis, and
+benches cut to fit CI on two cores. A fresh reviewer, given only the specification and the changed plan, then
+worked the cases F1 to F4 through it before the design work. Figures marked "model check" came from single
+devices or small circuits run through signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - At ss_cold, tones above about 0.34 V rms of output at 100 Hz and 200 Hz restart the channel, because the
+       stuck-output detector keys on time alone.
+     - blocks low_tone_clip
+     - The stuck-output alarm is armed only when the lower output falls from 0.45 vdd to 0.35 vdd within about
+       20 us (case F2).
+     - row low_tone_clip (bench clip_low)
+   * - K2
+     - A 1 kHz tone restarts the channel over and over from 0.6 V rms of stimulus at ss_cold and from 1.0 V rms
+       at tt. The overload detector sees one fold node starved for longer than 2 us in every half period, both
+       outputs swing rail to rail and the inputs go to -0.23 V.
+     - blocks clip above full scale
+     - The overload detector is removed. With the overflow device, clipping starves one fold node only, which
+       is normal clipping.
+     - rows clip_restarts and the clip rows
+   * - K3
+     - The second stable state is still a DC solution (case B4), and from about 480 mV rms of output at ss_cold
+       the tail runs out of room, both fold nodes starve and Cf lifts the inputs further, so the channel enters
+       it below clipping (case B5).
+     - blocks every row
+     - Overflow device: a third pfet on the tail node, in two halves whose drains return the tail current
+       equally to both fold nodes once the input common mode passes vovf. Each fold node keeps half the tail
+       current whatever the inputs do, so the fixed bleed can never exceed what reaches it.
+     - rows stuck_dc, stuck_cm, stuck_offset, stuck_inputs, stuck_restarts; fault replica_drop_shorted
+   * - K4
+     - An enable held between the logic levels leaves the channel half on: 46 uA at 0.9 V at ff_hot, and at
+       ss_cold neither iref path conducts, so the bench's source drives the pin to 20.8 V.
+     - risks the user's system
+     - A Schmitt trigger on the enable pin drives every enable line rail to rail, so one iref path always
+       conducts.
+     - rows enable_idd and enable_iref (bench enable_ramp)
+   * - K5
+     - Row headroom misses at a crossing that doc/crossings.rst did not hold: ff, 1.62 V, 70 C with res and cap
+       high gave 12.3 mV (nfet cascode, bench main).
+     - risks headroom
+     - make crossings runs eight crossings: slow and cold and fast and hot, each at 1.62 V and 1.98 V, each with
+       res and cap low and high.
+     - make crossings, doc/crossings.rst
+   * - K6
+     - CI took 96 minutes pinned to two cores, against 75.
+     - blocks landing on a two-core machine
+     - Records cut to what each figure needs, each cut checked against the figure it had before.
+     - CI time in the README
+   * - K7
+     - The offset rows shown out of reach by analysis and three attempts carry no out_of_reach record, so no
+       release can be cut.
+     - blocks a release
+     - Rows still unmet after the changes get out_of_reach with three attempt records.
+     - signoff run --release
+   * - F1
+     - The overflow device removes the DC solution, but a channel that starts with both inputs charged high
+       leaves the outputs at their common mode within about 2 us while the pair keeps almost no current: at
+       0.72 V of input at ss_cold the differential transconductance is 3.8 uS against 852 uS (47 dB down, model
+       check), and the inputs drain through the pseudo-resistors in about 4 minutes. No alarm sees it, and a
+       fold mismatch of 16 nA would put the differential output outside 10 mV.
+     - risks a row, and leaves a state no row sees
+     - A sense slice of 1/50 of the overflow device (pin ovf_sense): when it carries more than half the tail's
+       share while both outputs sit above 0.35 vdd for about 10 us, the supervisor restarts the channel. A tone
+       cannot meet it: half the tail in overflow needs an input common mode that puts one output past 0.35 vdd.
+       The transient row also holds the inputs at their follower nodes.
+     - rows stuck_inputs and stuck_restarts (at most 1)
+   * - F2
+     - With the 0.35 vdd threshold and the 600 us filter, a 100 Hz tone keeps one output under the threshold for
+       3.6 ms to 3.9 ms in every trough once it passes 0.35 V to 0.43 V rms of output, so low_tone_clip restarts
+       at every corner. No duration tells it from a pressure step within the 1 ms that the pressure rows allow.
+     - blocks low_tone_clip
+     - Arm the stuck filter only when the lower output falls from 0.45 vdd to 0.35 vdd within about 20 us. A
+       1 V rms tone takes 376 us at 100 Hz and 38 us at 1 kHz, a step about 0.2 us. The filter's attack stays
+       over 0.5 ms at every corner. A step with an edge of a millisecond or more is no longer caught.
+     - rows low_tone_clip, clip_restarts, the pressure rows
+   * - F3
+     - A clocked SAR switch forces about 7400 time points a simulated ms whatever the maximum step (model check),
+       so the 100 Hz ramp with the SAR clocked would cost 10 to 21 CPU-min on top of a CI already over its time.
+     - risks the CI time
+     - Bench clip_low holds the SAR switch closed and reads the capacitors at the SAR's rate. The CI time of each
+       bench is measured before and after the cuts.
+     - CI time in the README
+   * - F4
+     - res_high_po W=1 L=300 reads 109 kohm at ss_cold, 98 kohm at tt and 86 kohm at ff_hot (model check), so
+       with 2 uA the working inputs sit only 62 mV under vovf at ss_cold, under the 70 mV peak that the full-scale
+       tone puts on the input common mode.
+     - minor (THD margin)
+     - The replica's drop is sized for at least 100 mV of margin at ss_cold.
+     - bench op (vovf margin at every corner); row thd at ss_cold
+
+The reviewer also checked, and found sound, that the tail still delivers 89 uA at 0.124 V of source-drain
+voltage with the inputs at 1.02 V and vovf at 0.398 V (44.5 uA a fold node against the 30 uA fixed bleed, model
+check at ss_cold), that the planted fault with the replica's drop resistor shorted brings the second stable state
+back (15.8 uA a fold node, model check), and that the replica adds about 2 uA of supply current. The reviewer did
+not check the Schmitt trigger's thresholds, the iref pin during a supply ramp, the phase margins with the overflow
+drains on the fold nodes, the settling of vovf after enable, or the spread of the alarm filters over the corners.
+
 Planted faults
 --------------
 

@@ -133,3 +133,56 @@ def test_empty_event_time_exits_non_zero(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "=" not in done.stdout
+
+
+def slow_record(folder, tone=100.0, offset_after=0.0, third_after=0.0, restarts=()):
+    """SAR held in tracking: continuous outputs, a tone of gain 1, and from 30 ms the given offset and third
+    harmonic. The settle line rises once for each restart time given."""
+    time = np.arange(0, 60e-3, 2e-6)
+    x = 2 * math.pi * tone * time
+    after = time >= 30e-3
+    differential = PEAK * (np.sin(x) + np.where(after, third_after, 0) * np.sin(3 * x)) + np.where(after, offset_after, 0)
+    settle = np.zeros_like(time)
+    for start in restarts:
+        settle[(time >= start) & (time < start + 20e-6)] = VDD
+    write_binary_raw(folder / "slow.raw", "Transient Analysis",
+                     {"time": time, "v(csarp)": 0.9 + differential / 2, "v(csarn)": 0.9 - differential / 2,
+                      "v(stim)": PEAK * np.sin(x), "v(vdd)": np.full_like(time, VDD),
+                      "v(xdut.xframe.settle)": settle})
+
+
+def test_tracking_windows_of_a_slow_tone(tmp_path):
+    slow_record(tmp_path, offset_after=3e-3, third_after=0.001)
+    figures = recovery.figures("slow.raw", 5e-3, [35e-3], tmp_path, VDD, tone=100.0, tracking=True)
+    assert figures["offset_mv"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["thd_pct"] == pytest.approx(0.1, rel=1e-3)
+    assert figures["gain_change_db"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("restarts, count", [((), 0), ((12e-3,), 1), ((12e-3, 40e-3), 2)])
+def test_restarts_counted_from_the_settle_line(tmp_path, restarts, count):
+    slow_record(tmp_path, restarts=restarts)
+    figures = recovery.figures("slow.raw", 5e-3, [35e-3], tmp_path, VDD, tone=100.0, tracking=True, restarts=True)
+    assert figures["restarts"] == count
+
+
+def test_restarts_without_a_settle_line_fail(tmp_path):
+    event_record(tmp_path)
+    with pytest.raises(measure.MeasureError, match="no vector"):
+        recovery.figures("event.raw", 0.5e-3, [2.5e-3], tmp_path, VDD, restarts=True)
+
+
+def test_tracking_window_past_the_record_fails(tmp_path):
+    slow_record(tmp_path)
+    with pytest.raises(measure.MeasureError, match="outside the record"):
+        recovery.figures("slow.raw", 5e-3, [55e-3], tmp_path, VDD, tone=100.0, tracking=True)
+
+
+def test_tone_that_the_sar_rate_cannot_sample_exits_non_zero(tmp_path):
+    slow_record(tmp_path)
+    done = subprocess.run([sys.executable, "-m", "visel.recovery", "slow.raw", "--tone", "20000", "--tracking",
+                           "5e-3", "35e-3"], cwd=ROOT,
+                          env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "PATH": ""},
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "=" not in done.stdout

@@ -6,15 +6,14 @@ import numpy as np
 
 from . import measure, post, raw, sampled
 
-WINDOW = 1e-3               # one period of the tone, 200 samples
 SUPPLY_STEADY = 2e-3        # largest supply change inside a window
 STIMULUS_MATCH = 0.01       # the tone must have its level of before the event
 
 
-def window(time, vectors, instants, start):
-    """Differential and common-mode samples, stimulus and supply of the window from start."""
-    chosen = instants[(instants >= start) & (instants < start + WINDOW)]
-    expected = int(round(WINDOW * sampled.SAMPLE_RATE))
+def window(time, vectors, instants, start, tone=sampled.TONE):
+    """Differential and common-mode samples, stimulus and supply of the one-period window from start."""
+    chosen = instants[(instants >= start) & (instants < start + 1 / tone)]
+    expected = int(round(sampled.SAMPLE_RATE / tone))
     if chosen.size != expected:
         raise measure.MeasureError(f"the window at {start * 1e3:g} ms holds {chosen.size} SAR samples, not {expected}")
     positive = measure.sample(time, vectors["v(csarp)"], chosen)
@@ -31,11 +30,11 @@ def tone_level(samples):
     return abs(np.fft.rfft(samples - samples.mean())[1])
 
 
-def figures_of(before, afters):
+def figures_of(before, afters, tone=sampled.TONE):
     """Worst recovery figures over the windows after the event, against the window before it."""
     if not afters:
         raise measure.MeasureError("no window after the event")
-    rate, tone = sampled.SAMPLE_RATE, sampled.TONE
+    rate = sampled.SAMPLE_RATE
     gain_before, thd_before, _, _ = measure.gain_and_thd(before["differential"], before["stimulus"], rate, tone)
     level = tone_level(before["stimulus"])
     worst = {"cm_error_mv": 0.0, "offset_mv": 0.0, "gain_change_db": 0.0, "thd_pct": 0.0}
@@ -51,16 +50,27 @@ def figures_of(before, afters):
     return {"gain_before_db": gain_before, "thd_before_pct": thd_before, **worst}
 
 
-def figures(raw_name, before_start, after_starts, folder=None, vdd=None):
+def figures(raw_name, before_start, after_starts, folder=None, vdd=None, tone=sampled.TONE, tracking=False,
+            restarts=False):
+    """With tracking, the SAR switch is held closed and its capacitors are read at the SAR's rate from the start
+    of each window. With restarts, the rises of the settle line over the whole record are counted too."""
     folder = folder or post.run_folder()
     vdd = vdd or post.supply()
     plot = raw.last_plot(folder / raw_name, "Transient")
     time = post.vector(plot, "time")
     vectors = {name: post.vector(plot, name) for name in ("v(csarp)", "v(csarn)", "v(stim)", "v(vdd)")}
-    instants = measure.sar_instants(time, post.vector(plot, "v(track)"), vdd / 2, sampled.HOLD_DELAY)
-    before = window(time, vectors, instants, before_start)
-    afters = [window(time, vectors, instants, start) for start in after_starts]
-    return figures_of(before, afters)
+    if tracking:
+        count = int(round(sampled.SAMPLE_RATE / tone))
+        instants = np.concatenate([start + np.arange(count) / sampled.SAMPLE_RATE
+                                   for start in [before_start, *after_starts]])
+    else:
+        instants = measure.sar_instants(time, post.vector(plot, "v(track)"), vdd / 2, sampled.HOLD_DELAY)
+    before = window(time, vectors, instants, before_start, tone)
+    afters = [window(time, vectors, instants, start, tone) for start in after_starts]
+    figures = figures_of(before, afters, tone)
+    if restarts:
+        figures["restarts"] = measure.count_restarts(time, post.vector(plot, "v(xdut.xframe.settle)"), vdd)
+    return figures
 
 
 def arguments(argv=None):
@@ -68,14 +78,20 @@ def arguments(argv=None):
     parser.add_argument("raw_name")
     parser.add_argument("--event", type=float, default=0.0,
                         help="time of the event, s; the window starts are then taken from it")
+    parser.add_argument("--tone", type=float, default=sampled.TONE, help="tone frequency, Hz; a window is one period")
+    parser.add_argument("--tracking", action="store_true", help="SAR switch held closed, no SAR clock")
+    parser.add_argument("--restarts", action="store_true", help="count the restarts from the settle line")
     parser.add_argument("before", type=float, help="start of the window before the event, s")
     parser.add_argument("after", type=float, nargs="+", help="start of each window after an event, s")
     options = parser.parse_args(argv)
     options.before += options.event
     options.after = [start + options.event for start in options.after]
+    if not 0 < options.tone <= sampled.SAMPLE_RATE / 20:
+        parser.error(f"a tone of {options.tone:g} Hz is not sampled well at {sampled.SAMPLE_RATE:g} S/s")
     return options
 
 
 if __name__ == "__main__":
     options = arguments()
-    post.main(lambda: figures(options.raw_name, options.before, options.after))
+    post.main(lambda: figures(options.raw_name, options.before, options.after, tone=options.tone,
+                              tracking=options.tracking, restarts=options.restarts))
