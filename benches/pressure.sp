@@ -12,8 +12,8 @@ xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
 .control
 set frame = xdut.xframe
 .include $ROOT/benches/kit_fixes.spice
-save v(csarp) v(csarn) v(track) v(stim) v(vdd)
+save v(csarp) v(csarn) v(track) v(stim) v(vdd) v(xdut.xframe.settle)
 tran 20n $&t_stop 0 50n
-write pressure.raw v(csarp) v(csarn) v(track) v(stim) v(vdd)
+write pressure.raw v(csarp) v(csarn) v(track) v(stim) v(vdd) v(xdut.xframe.settle)
 .endc
 .end

@@ -10,8 +10,8 @@ xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
 .control
 set frame = xdut.xframe
 .include $ROOT/benches/kit_fixes.spice
-save v(csarp) v(csarn) v(track) v(stim) v(vdd)
+save v(csarp) v(csarn) v(track) v(stim) v(vdd) v(xdut.xframe.settle)
 tran 20n 5.5m 0 50n
-write supply_step.raw v(csarp) v(csarn) v(track) v(stim) v(vdd)
+write supply_step.raw v(csarp) v(csarn) v(track) v(stim) v(vdd) v(xdut.xframe.settle)
 .endc
 .end
