@@ -59,16 +59,18 @@ typical: netlist layout $(VENV)/installed
 	  signoff sim signoff/visel.toml $$bench --corner tt || exit 1; done
 
 # OUTSIDE CI
-# Each run has its own folder under build/outside, and two run at a time. The logs are kept for doc/crossings.rst
+# Each run has its own folder under build/outside, and JOBS run at a time (two unless given). The logs are kept for doc/crossings.rst
 # and doc/design_review.rst.
 OUTSIDE   := build/outside
+JOBS      ?= 2
 RAMPS     := tt ss_cold ff_hot
-CROSSINGS := ss_cold_1v62 ss_cold_1v98 ff_hot_1v62 ss_cold_rc_low ff_hot_rc_high
-SHORTEST  := op ac noise psrr stability startup main
+CROSSINGS := ss_cold_1v62_rc_low ss_cold_1v62_rc_high ss_cold_1v98_rc_low ss_cold_1v98_rc_high \
+             ff_hot_1v62_rc_low ff_hot_1v62_rc_high ff_hot_1v98_rc_low ff_hot_1v98_rc_high
+SHORTEST  := op stuck_dc ac noise psrr stability startup main core_op pseudores_op startup_sequence trim_cap
 
 ramp: netlist layout $(VENV)/installed
 	@mkdir -p $(OUTSIDE)
-	printf '%s\n' $(RAMPS) | xargs -P 2 -I{} sh -c \
+	printf '%s\n' $(RAMPS) | xargs -P $(JOBS) -I{} sh -c \
 	  'signoff sim signoff/visel.toml ramp --corner {} --out $(OUTSIDE)/ramp-{} > $(OUTSIDE)/ramp-{}.log 2>&1; \
 	   status=$$?; echo "ramp {}: exit $$status"; head -n 1 $(OUTSIDE)/ramp-{}.log; exit $$status'
 
@@ -76,7 +78,7 @@ ramp: netlist layout $(VENV)/installed
 crossings: netlist layout $(VENV)/installed
 	@mkdir -p $(OUTSIDE)
 	for corner in $(CROSSINGS); do for bench in $(SHORTEST); do echo $$bench $$corner; done; done | \
-	xargs -P 2 -L 1 sh -c \
+	xargs -P $(JOBS) -L 1 sh -c \
 	  'signoff sim signoff/crossings.toml $$0 --corner $$1 --samples 0 --out $(OUTSIDE)/$$0-$$1 > $(OUTSIDE)/$$0-$$1.log 2>&1; \
 	   status=$$?; echo "$$0 $$1: exit $$status"; head -n 1 $(OUTSIDE)/$$0-$$1.log; exit $$status'
 
