@@ -475,7 +475,7 @@ with real edges, and every bench runs at the nominal trim code.
        are renumbered
      - the branch currents of one OTA side and k
    * - main
-     - transient of 7 ms from power-down, tone from 0.5 ms, 1000 SAR samples from 2 ms to 7 ms
+     - transient of 2.5 ms from power-down, tone from 0.2 ms, 400 SAR samples from 0.5 ms to 2.5 ms
      - gain_db, thd_pct, drift_mv_per_ms, headroom_min_mv and each stack's margin
    * - psrr
      - AC at 217 Hz, 10 mV on vdd, against the signal gain, 20 mismatch samples a corner
@@ -521,7 +521,7 @@ settle_us is the time from the rise of enable until the samples' common mode sta
 value and their differential value within 10 mV of zero. The bench fails, rather than giving a figure, unless
 that final common mode lies within 50 mV of 0.5 vdd, computed from the supply.
 
-gain_db, thd_pct and drift_mv_per_ms come from one least-squares fit of the 1000 samples with an offset, a
+gain_db, thd_pct and drift_mv_per_ms come from one least-squares fit of the 400 samples with an offset, a
 straight drift and the tone's first nine harmonics. An unwindowed FFT would count a drift of the output as
 harmonics. The drift is reported in mV per ms of the differential output.
 

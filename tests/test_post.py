@@ -97,10 +97,10 @@ def test_main_swapped_outputs_fail(tmp_path):
 
 
 def test_main_short_record_fails(tmp_path):
-    time = np.arange(0, 2e-3, 25e-9)
+    time = np.arange(0, 1.5e-3, 25e-9)
     write_binary_raw(tmp_path / "main.raw", "Transient Analysis",
                      {"time": time, "v(csarp)": time, "v(csarn)": time, "v(track)": sar_clock(time), "v(stim)": time})
-    with pytest.raises(measure.MeasureError, match="1000 needed"):
+    with pytest.raises(measure.MeasureError, match="400 needed"):
         sampled.figures(tmp_path, VDD)
 
 

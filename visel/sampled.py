@@ -7,7 +7,7 @@ from . import measure, post, raw
 HOLD_DELAY = 100e-9         # after the switch opens
 SAMPLE_RATE = 200e3
 TONE = 1e3
-RECORD = 1000               # five periods of the tone
+RECORD = 400                # two periods of the tone
 STACKS = ("tail", "pairp", "pairn", "mirp", "mirn", "ncasp", "ncasn", "loadp", "loadn", "pcasp", "pcasn", "cmtail",
           "sinkp", "sinkn")
 
