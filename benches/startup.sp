@@ -12,7 +12,7 @@ xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
 set frame = xdut.xframe
 .include $ROOT/benches/kit_fixes.spice
 save v(csarp) v(csarn) v(track) v(en)
-tran 20n 2m 0 50n
+tran 20n 0.5m 0 50n
 write startup.raw v(csarp) v(csarn) v(track) v(en)
 .endc
 .end

@@ -486,7 +486,7 @@ with real edges, and every bench runs at the nominal trim code.
        are held closed, as while the channel settles.
      - pm_dm_deg, pm_cm_deg
    * - startup
-     - transient of 2 ms. The channel starts enabled in its second stable state, and a 10 us power-down
+     - transient of 0.5 ms. The channel starts enabled in its second stable state, and a 10 us power-down
        follows.
      - settle_us, from the SAR samples
    * - supply
