@@ -11,7 +11,7 @@ C {iopin.sym} -20 -915 0 1 {name=p4 lab=en}
 C {iopin.sym} 5060 -130 0 0 {name=p5 lab=vcm_div}
 C {iopin.sym} 5320 200 0 0 {name=p6 lab=vcm}
 C {iopin.sym} 2720 -800 0 0 {name=p7 lab=idelay}
-C {iopin.sym} 2970 -800 0 0 {name=p8 lab=fold_ok}
+C {iopin.sym} 5600 0 0 0 {name=p8 lab=vovf}
 C {iopin.sym} 3470 800 0 0 {name=p9 lab=isink_folp}
 C {iopin.sym} 3770 800 0 0 {name=p10 lab=isink_foln}
 C {iopin.sym} 1460 0 0 0 {name=p11 lab=vb_tail}
@@ -20,8 +20,8 @@ C {iopin.sym} 4520 0 0 0 {name=p13 lab=vb_pcas}
 C {iopin.sym} 1920 0 0 0 {name=p14 lab=vb_ncas}
 C {iopin.sym} 2320 0 0 0 {name=p15 lab=vb_bleed}
 C {iopin.sym} 380 -300 0 0 {name=p16 lab=vb_cmtail}
-N -200 -1000 5400 -1000 {lab=vdd}
-N -200 1000 5400 1000 {lab=vss}
+N -200 -1000 5900 -1000 {lab=vdd}
+N -200 1000 5900 1000 {lab=vss}
 
 T {ENABLE} -100 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -970 0 0 {name=MENP W=1 L=0.15 nf=1}
@@ -155,19 +155,13 @@ N 2300 540 2300 900 {lab=vss}
 C {lab_pin.sym} 2300 900 0 0 {name=l36 lab=vss}
 T {bleed degeneration x5} 2440 720 0 0 0.2 0.2 {}
 
-T {DELAY CURRENT AND DETECTOR PULL-UP} 2660 -1100 0 0 0.3 0.3 {}
+T {DELAY CURRENT} 2660 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -970 0 0 {name=MPDELAY W=5 L=17 nf=1}
 T {0.2 uA delay charge,
 long} 2740 -880 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2680 -970 0 0 {name=l37 lab=vb_tail}
 C {lab_pin.sym} 2720 -970 0 1 {name=l38 lab=vdd}
 N 2720 -940 2720 -800 {lab=idelay}
-C {sky130_fd_pr/pfet_01v8.sym} 2950 -970 0 0 {name=MPFOLDOK W=5 L=17 nf=1}
-T {0.2 uA pull-up of the
-overload detector} 2990 -880 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2930 -970 0 0 {name=l39 lab=vb_tail}
-C {lab_pin.sym} 2970 -970 0 1 {name=l40 lab=vdd}
-N 2970 -940 2970 -800 {lab=fold_ok}
 
 T {FOLLOWER SINKS} 3200 -1100 0 0 0.3 0.3 {}
 T {The sinks run at a quarter of the reference's current density,
@@ -356,3 +350,34 @@ N 5200 200 5320 200 {lab=vcm}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5200 280 0 0 {name=CVCM W=31.6 L=31.6}
 T {2 pF, vcm pole below 1 Hz} 5220 320 0 0 0.2 0.2 {}
 N 5200 310 5200 1000 {lab=vss}
+
+T {OVERFLOW GATE} 5500 -1100 0 0 0.3 0.3 {}
+T {vovf sits one pair Vsg and I R under vdd, so the ota's overflow halves
+take over where the tail would keep only I R.} 5660 -200 0 0 0.2 0.2 {}
+N 5600 -1000 5600 -970 {lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 5600 -940 0 0 {name=RVOVF W=1 L=224}
+T {I R 0.16 V at ss_cold,
+inputs 0.1 V under vovf} 5660 -970 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5580 -940 0 0 {name=l93 lab=vss}
+N 5600 -910 5600 -880 {lab=sref}
+C {lab_wire.sym} 5600 -895 0 0 {name=l94 lab=sref}
+C {sky130_fd_pr/pfet_01v8.sym} 5580 -850 0 0 {name=MPVOVF W=20 L=1 nf=2}
+T {pair density,
+0.1 uA/um} 5660 -870 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5600 -850 0 1 {name=l95 lab=sref}
+N 5560 -850 5560 -820 {lab=vovf}
+N 5560 -820 5600 -820 {lab=vovf}
+N 5600 -820 5600 -690 {lab=vovf}
+N 5600 -690 5600 0 {lab=vovf}
+N 5600 0 5600 940 {lab=vovf}
+C {sky130_fd_pr/pfet_01v8.sym} 5780 -720 0 1 {name=MOFFVOVF W=1 L=0.15 nf=1}
+T {off pull, overflow off} 5820 -680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5800 -720 0 1 {name=l96 lab=en}
+C {lab_pin.sym} 5760 -720 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 5760 -750 0 0 {name=l98 lab=vdd}
+N 5600 -690 5760 -690 {lab=vovf}
+C {sky130_fd_pr/nfet_01v8.sym} 5580 970 0 0 {name=MNVOVF W=8 L=4 nf=4}
+T {2 uA, copy of the iref diode,
+no degeneration for room at ss_cold} 5620 860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5560 970 0 0 {name=l99 lab=vb_cmtail}
+C {lab_pin.sym} 5600 970 0 1 {name=l100 lab=vss}

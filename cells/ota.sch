@@ -11,12 +11,13 @@ C {iopin.sym} 220 -620 0 0 {name=p4 lab=inn}
 C {iopin.sym} -1500 120 0 1 {name=p5 lab=outp}
 C {iopin.sym} 1500 120 0 0 {name=p6 lab=outn}
 C {iopin.sym} -220 400 0 1 {name=p7 lab=vcmfb}
-C {iopin.sym} 20 60 0 0 {name=p8 lab=fold_ok}
+C {iopin.sym} -160 -420 0 1 {name=p8 lab=vovf}
 C {iopin.sym} -20 -770 0 1 {name=p9 lab=vb_tail}
 C {iopin.sym} -880 -200 0 0 {name=p10 lab=vb_pload}
 C {iopin.sym} -880 0 0 0 {name=p11 lab=vb_pcas}
 C {iopin.sym} -880 250 0 0 {name=p12 lab=vb_ncas}
 C {iopin.sym} -520 400 0 1 {name=p13 lab=vb_bleed}
+C {iopin.sym} 20 -400 0 0 {name=p14 lab=ovf_sense}
 N -1500 -800 1500 -800 {lab=vdd}
 N -1500 800 1500 800 {lab=vss}
 
@@ -258,19 +259,28 @@ N 1450 120 1450 170 {lab=outn}
 N 1450 230 1450 800 {lab=vss}
 T {dominant pole, 2 x 5 pF} 1320 60 0 0 0.2 0.2 {}
 
-T {OVERLOAD DETECTOR} -100 -40 0 0 0.3 0.3 {}
-T {fold_ok is held low while both fold nodes carry current.} -100 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MDETP W=0.42 L=1 nf=1}
-T {off when foldp starves,
-tiny gate load} -160 60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 150 0 1 {name=l42 lab=vss}
-N -180 150 -20 150 {lab=foldp}
-N 20 120 20 60 {lab=fold_ok}
-N 20 180 20 270 {lab=detmid}
-C {lab_wire.sym} 20 225 0 0 {name=l43 lab=detmid}
-C {sky130_fd_pr/nfet_01v8.sym} 40 300 0 1 {name=MDETN W=0.42 L=1 nf=1}
-T {off when foldn starves,
-tiny gate load} -160 320 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 300 0 0 {name=l44 lab=vss}
-N 60 300 180 300 {lab=foldn}
-N 20 330 20 800 {lab=vss}
+T {OVERFLOW} -140 -540 0 0 0.3 0.3 {}
+T {The halves take the tail current once the inputs rise toward vovf and return it
+equally to both fold nodes, so the fold nodes never starve and the tail keeps its room.} -140 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -480 0 0 {name=MOVFP W=250 L=1 nf=25}
+T {half of
+the pair} -240 -520 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 -510 0 1 {name=l45 lab=tail}
+C {lab_pin.sym} -80 -480 0 1 {name=l46 lab=tail}
+C {lab_pin.sym} -80 -450 0 1 {name=l47 lab=foldp}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MOVFSENSE W=10 L=1 nf=1}
+T {1/50 slice,
+one finger} 40 -440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -510 0 1 {name=l48 lab=tail}
+C {lab_pin.sym} 20 -480 0 1 {name=l49 lab=tail}
+N 20 -450 20 -400 {lab=ovf_sense}
+C {lab_pin.sym} -20 -480 0 0 {name=l50 lab=vovf}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -480 0 1 {name=MOVFN W=250 L=1 nf=25}
+T {half of
+the pair} 130 -520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 -510 0 0 {name=l51 lab=tail}
+C {lab_pin.sym} 80 -480 0 0 {name=l52 lab=tail}
+C {lab_pin.sym} 80 -450 0 0 {name=l53 lab=foldn}
+C {lab_pin.sym} 120 -480 0 1 {name=l54 lab=vovf}
+N -120 -480 -160 -480 {lab=vovf}
+N -160 -480 -160 -420 {lab=vovf}

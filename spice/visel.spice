@@ -1,14 +1,15 @@
 * Visel-front channel: core and frame, with Cf and the estimated wire loads
 
 .subckt visel vdd vss sensor outp outn iref en trim4 trim3 trim2 trim1 trim0
-xcore vdd vss sensor inn outp outn vcm vcmfb vcmfb fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail core
-xframe vdd vss sensor inn outp outn vcm fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail iref en
-+ trim4 trim3 trim2 trim1 trim0 frame
+xcore vdd vss sensor inn outp outn vcm vcmfb vcmfb vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail ovf_sense
++ core
+xframe vdd vss sensor inn outp outn vcm vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail iref en
++ trim4 trim3 trim2 trim1 trim0 ovf_sense frame
 .ends visel
 
 * The frame holds everything around the core, so a loop-gain bench can open the loop at the OTA inputs.
-.subckt frame vdd vss inp inn outp outn vcm fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail iref en
-+ trim4 trim3 trim2 trim1 trim0
+.subckt frame vdd vss inp inn outp outn vcm vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail iref en
++ trim4 trim3 trim2 trim1 trim0 ovf_sense
 
 * FEEDBACK
 * Top plates on the inputs. 2.506 pF lands the tt gain near -0.02 dB with the parasitics counted.
@@ -21,8 +22,9 @@ xresn vdd vss outn foln inp settle pseudores
 xtrim vdd vss inn trim4 trim3 trim2 trim1 trim0 trim
 
 * BIAS AND START-UP
-xbias vdd vss iref en vcm_div vcm idelay fold_ok folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
-xstart vdd vss en idelay settle vcm_div vcm outp outn fold_ok vb_tail vb_cmtail startup
+xbias vdd vss iref en vcm_div vcm idelay vovf folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
+* The start-up block reads the overflow slice at its former overload input until it takes ovf_sense itself.
+xstart vdd vss en idelay settle vcm_div vcm outp outn ovf_sense vb_tail vb_cmtail startup
 
 * WIRE LOADS
 cwireinp inp vss 15f

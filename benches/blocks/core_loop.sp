@@ -18,8 +18,10 @@ Vsaron saron 0 {sar_on*vdd}
 Vsaroff saroff 0 {(1-sar_on)*vdd}
 
 * CLOSED LOOP
-xbias vdd vss iref en vcm_div vcm idelay fold_ok folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
-xcore vdd vss inp inn outp outn vcm vcmfb vcmfb fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail core
+xbias vdd vss iref en vcm_div vcm idelay vovf folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
+xcore vdd vss inp inn outp outn vcm vcmfb vcmfb vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail ovf_sense
++ core
+vovfsense ovf_sense vss 0
 
 * sensor, matching and feedback capacitors
 Vstim stim 0 dc 0 ac 1 sin(0 {stim_pk} 1k)
@@ -54,10 +56,12 @@ Rsarn2 sarn2 sarcm 1G
 * The copy is opened at the core's inputs for the differential loop and between vcmfb and the steered bleed
 * gates for the common-mode loop (Middlebrook), since the core is one cell. The probes stay at zero outside the
 * loop-gain runs, and the plus side of each sits on the side that the loop drives next.
-xbias2 vdd vss iref2 en vcm_div2 vcm2 idelay2 fold_ok2 folp2 foln2 vb_tail2 vb_pload2 vb_pcas2 vb_ncas2 vb_bleed2 vb_cmtail2 biasgen
+xbias2 vdd vss iref2 en vcm_div2 vcm2 idelay2 vovf2 folp2 foln2 vb_tail2 vb_pload2 vb_pcas2 vb_ncas2 vb_bleed2 vb_cmtail2 biasgen
 Iref2 vref iref2 2u
 Vdelay2 idelay2 0 0.9
-xcore2 vdd vss gatep2 gaten2 outp2 outn2 vcm2 vcmfb2 steer2 fold_ok2 vb_tail2 vb_pload2 vb_pcas2 vb_ncas2 vb_bleed2 vb_cmtail2 core
+xcore2 vdd vss gatep2 gaten2 outp2 outn2 vcm2 vcmfb2 steer2 vovf2 vb_tail2 vb_pload2 vb_pcas2 vb_ncas2 vb_bleed2 vb_cmtail2
++ ovf_sense2 core
+vovfsense2 ovf_sense2 vss 0
 Vprobep gatep2 inp2 dc 0 ac 0
 Vproben gaten2 inn2 dc 0 ac 0
 Iprobep 0 gatep2 dc 0 ac 0

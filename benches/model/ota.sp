@@ -12,9 +12,11 @@ vfoln foln 0 {vin_dc}
 * 1e9 H from vcm to its divider sets vcm in DC, where it otherwise hangs on its teraohm filter alone, and
 * leaves the filter as it is in band.
 lvcm vcm vcm_div 1e9
-xbias vdd 0 iref en vcm_div vcm idelay fold_ok folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
+xbias vdd 0 iref en vcm_div vcm idelay vovf folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
 + biasgen
-xcore vdd 0 inp inn outp outn vcm vcmfb steer fold_ok vb_tail vb_pload vb_pcas vb_ncas bleedgate vb_cmtail core
+xcore vdd 0 inp inn outp outn vcm vcmfb steer vovf vb_tail vb_pload vb_pcas vb_ncas bleedgate vb_cmtail ovf_sense
++ core
+vovfsense ovf_sense 0 0
 
 * BLEED SWITCH
 * kmode=0 turns the fixed and the steered bleed off
