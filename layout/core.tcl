@@ -328,27 +328,43 @@ hw m2 [expr {$steery + 0.5}] [expr {-0.5 * 5.2 + 2.145}] 41.5
 hw m2 [expr {$steery - 0.5}] -10.6 [expr {1.5 * 5.2 - 2.145}]
 hw m2 [expr {$steery - 1.5}] [expr {-1.5 * 5.2 - 2.145}] 10.6
 
-# OVERLOAD DETECTOR
-# detp from fold_ok to detmid (gate foldp), detn from detmid to vss (gate foldn)
-mos detp nfet_01v8 0.42 1 1 -16.0 $steery
-mos detn nfet_01v8 0.42 1 1 16.0 $steery
-foreach name {detp detn} {
-  gate $name 0
-  foreach x $cols($name) { via1 $x $steery }
-}
-set detgate [lindex $gate(detp) 0]
-via1 -16.0 $detgate h
-vw m2 -16.0 $detgate [expr {$steery + 1.5}]
-via1 16.0 $detgate h
-vw m2 -15.355 $steery 58.9
-vw m2 15.355 $steery 58.9
-hw m2 58.9 -15.355 15.355
-set foldoky 59.4
-vw m2 -16.645 $steery $foldoky
-hw m2 $foldoky -16.645 -30.0
 ring p -38.0 [expr {$steery - 3.8}] 38.0 [expr {$bleedy1 + 2.2}]
-vw m2 16.645 $steery [expr {$steery - 3.8}]
-via1 16.645 [expr {$steery - 3.8}] h
+
+# OVERFLOW
+# One row above the tail in a well of its own, tied to the tail: the P half (drains on foldp), the sense slice and
+# the N half (drains on foldn), with a shorted dummy at each end. The gates share the bottom strap, vovf.
+set ovfy 131.0
+mos ovfp pfet_01v8 10 1 25 -18.0 $ovfy
+mos ovfsense pfet_01v8 10 1 1 0 $ovfy
+mos ovfn pfet_01v8 10 1 25 18.0 $ovfy
+set ovfgate [lindex $gate(ovfp) 1]
+rect m1 [expr {[first ovfp] + 0.165}] [expr {$ovfgate - 0.115}] [expr {[last ovfn] - 0.165}] [expr {$ovfgate + 0.115}]
+foreach name {ovfp ovfsense ovfn} {
+  tie $name 0 [expr {$ovfy + 1.2}]
+  tie $name 1 [expr {$ovfy - 1.2}]
+}
+foreach side {-1 1} {
+  set name ovfdummy$side
+  mos $name pfet_01v8 10 1 2 [expr {$side * 36.305}] $ovfy
+  foreach x $cols($name) { via1 $x [expr {$ovfy + 1.2}] }
+  set g [gate $name 0]
+  set x [column $name 1]
+  rect m1 [expr {$x - 0.115}] [expr {$ovfy - 0.2}] [expr {$x + 0.115}] [expr {$g + 0.2}]
+  via1 [expr {$side * 38.9}] [expr {$ovfy + 1.2}]
+}
+set ovfbottom [expr {$ovfgate - 0.8}]
+set ovftop [expr {[lindex $gate(ovfp) 0] + 0.8}]
+ring n -38.9 $ovfbottom 38.9 $ovftop
+rect nwell -39.285 [expr {$ovfbottom - 0.385}] 39.285 [expr {$ovftop + 0.385}]
+hw m2 [expr {$ovfy + 1.2}] -39.5 39.5
+hw m2 [expr {$ovfy - 1.2}] -41.5 [last ovfp]
+hw m2 [expr {$ovfy - 1.2}] [column ovfn 1] 41.5
+foreach sign {-1 1} {
+  via2 [expr {$sign * 39.5}] [expr {$ovfy + 1.2}]
+  vw m3 [expr {$sign * 39.5}] [expr {$taily0 - 1.2}] [expr {$ovfy + 1.2}] 0.5
+  via2 [expr {$sign * 41.5}] [expr {$ovfy - 1.2}]
+  vw m3 [expr {$sign * 41.5}] $foldy(1,[expr {$sign < 0 ? "A" : "B"}]) [expr {$ovfy - 1.2}] 0.4
+}
 
 # COMMON-MODE FEEDBACK
 # The nfet pair is drawn A B B A (A senses cms, B takes vcm) with its tail below and the diode to the right. The
@@ -638,7 +654,8 @@ pin outn m3 85.0 60.0
 pin vcm m2 0 $vcmy
 pin vcmfb m2 0 [expr {$cmy - 1.0}]
 pin steer m1 0 $steergate
-pin fold_ok m2 -25.0 $foldoky
+pin vovf m1 0 $ovfgate
+pin ovf_sense m2 [column ovfsense 1] [expr {$ovfy - 1.2}]
 pin vb_tail m1 0 $vbtaily
 pin vb_pload m2 0 121.0
 pin vb_pcas m2 0 122.0
