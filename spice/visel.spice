@@ -21,8 +21,8 @@ xresn vdd vss outn foln inp settle pseudores
 xtrim vdd vss inn trim4 trim3 trim2 trim1 trim0 trim
 
 * BIAS AND START-UP
-xbias vdd vss iref en vcm_div vcm idelay fold_ok folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
-xstart vdd vss en idelay settle vcm_div vcm outp outn fold_ok vb_tail vb_cmtail startup
+xbias vdd vss iref en_int vcm_div vcm idelay fold_ok folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
+xstart vdd vss en en_int idelay settle vcm_div vcm outp outn fold_ok vb_tail vb_cmtail startup
 
 * WIRE LOADS
 cwireinp inp vss 15f

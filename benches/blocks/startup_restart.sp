@@ -1,4 +1,4 @@
-startup restart after enable is low for 10 us
+startup restarts: power-down, overflow, a slow trough and a held output
 .include $ROOT/build/cells/startup.spice
 .include $ROOT/build/cells/pseudores.spice
 
@@ -13,6 +13,13 @@ Ren en_pin en 1k
 Vbias bias_on 0 dc 1 pwl(0 1 5.05u 1 5.15u 0 17u 0 17.1u 1)
 Vdelay delay_supply 0 {vdd}
 Bdelay delay_supply idelay I=0.2u*v(bias_on)*min(1, max(0, ({vdd}-v(idelay))/0.1))
+* Diodes for the two bias lines, 0.2 uA for the 1/4 pfets on vb_tail and 2 uA for vb_cmtail as in biasgen,
+* on their own supply so that i(vdd) holds the cell alone
+Vbias_supply bias_supply 0 {vdd}
+Btail vb_tail 0 I=0.2u*v(bias_on)
+xtaildiode vb_tail vb_tail bias_supply bias_supply sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+Bcmtail bias_supply vb_cmtail I=2u*v(bias_on)
+xcmdiode vb_cmtail vb_cmtail 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=4 ad=0.87 as=1.16 pd=8.32 ps=11.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * PSEUDO-RESISTORS
 * Each chain, with its fast-settle switches, follows a 0.9 V output stand-in, and 1 uA sinks stand in for biasgen.
@@ -33,14 +40,27 @@ Rfilter vcm_div vcm_node 60T
 Cvcm vcm_node 0 5p
 Vleak_vcm vcm_node vcm 0
 
-* OUTPUTS OF AN OTA STUCK HIGH
-Vpull pull 0 1.8
-Rpullp pull outp 20k
-Rpulln pull outn 20k
+* OUTPUTS
+* outn stays at the common mode. outp takes, in turn, a slow trough to 0.1 V (0.45 vdd to 0.35 vdd in 45 us,
+* as a clipping tone of a few hundred hertz), then a step to 0.1 V in 0.2 us that is held for 1.2 ms (a pressure
+* step). The pull-downs of startup act through 20 kohm.
+Voutp outp_src 0 pwl(0 0.9 150u 0.9 350u 0.3 400u 0.3 410u 0.9 700u 0.9 900u 0.1 2m 0.1 2.01m 0.9
++ 2.2m 0.9 2.2002m 0.1 3.4m 0.1 3.401m 0.9)
+Voutn outn_src 0 0.9
+Rpullp outp_src outp 20k
+Rpulln outn_src outn 20k
 Coutp outp 0 13.7p
 Coutn outn 0 13.7p
 
-xstart vdd vss en idelay settle vcm_div vcm outp outn startup
+* OVERFLOW SLICE
+* The core's slice sources current into ovf_sense: 0.8 uA (under half scale) from 100 us and 2 uA with outp
+* low from 250 us, each for 40 us, and 2 uA with both outputs high from 500 us for 20 us (in the channel the
+* restart ends it).
+Iovf vdd_ovf ovf_sense pwl(0 0 100u 0 100.1u 0.8u 140u 0.8u 140.1u 0 250u 0 250.1u 2u 290u 2u 290.1u 0
++ 500u 0 500.1u 2u 520u 2u 520.1u 0)
+Vovf vdd_ovf 0 {vdd}
+
+xstart vdd vss en en_int idelay settle vcm_div vcm outp outn ovf_sense vb_tail vb_cmtail startup
 
 .control
 set noaskquit
@@ -66,8 +86,11 @@ let settle = v(settle)
 echo "settled: ramp $&ramp V, hold $&hold V, settle $&settle V, supply $&idd_settled pA"
 echo "leakage into the cell (fA): inn $&leak_inn, inp $&leak_inp, vcm $&leak_vcm"
 
-save v(vdd) v(en) v(idelay) v(xstart.hold) v(settle) v(outp) v(outn) i(vdd)
-tran 10n 60u 0 50n
+save v(vdd) v(en) v(en_int) v(idelay) v(xstart.hold) v(settle) v(outp) v(outn) v(ovf_sense) i(vdd)
++ v(xstart.restart) v(xstart.stuck) v(xstart.ovf_filter) v(xstart.armed) v(xstart.window) v(xstart.near)
++ v(xstart.low) v(xstart.rearm)
+tran 20n 3.8m 0 50n
+write startup_restart.raw
 
 * POWER-DOWN
 let half = mean(v(vdd))/2
@@ -88,7 +111,7 @@ let ramp_reset_mv = ramp_reset*1e3
 echo "after enable falls: hold up in $&hold_ns ns, settle up in $&settle_ns ns, outputs below 0.2 V in $&discharge_us us"
 echo "ramp $&ramp_reset_mv mV just before enable rises again"
 
-* RESTART
+* RESTART FROM ENABLE
 let t_rise = -1
 let t_early = -1
 let t_late = -1
@@ -99,14 +122,58 @@ let early_us = (t_early - t_rise)*1e6
 let late_us = (t_late - t_rise)*1e6
 echo "restart: early tap $&early_us us, late tap $&late_us us after enable"
 
-let hold_end = -1
-let settle_end = -1
-let idd_end = -1
+* SUPERVISOR
+* Restarts in each stretch, counted as rises of settle: none for the overflow under half scale, none for the
+* overflow with outp low, one for the overflow with both outputs high, none for the slow trough, one for the
+* held output.
+let first = -1
+let second = -1
+meas tran first when v(settle)=$&half rise=1 from=60u to=240u
+meas tran second when v(settle)=$&half rise=2 from=60u to=240u
+echo "overflow under half scale: first restart at $&first s, second at $&second s (-1: none)"
+let first = -1
+let second = -1
+meas tran first when v(settle)=$&half rise=1 from=240u to=490u
+meas tran second when v(settle)=$&half rise=2 from=240u to=490u
+echo "overflow with outp low: first restart at $&first s, second at $&second s (-1: none)"
+let first = -1
+let second = -1
+meas tran first when v(settle)=$&half rise=1 from=490u to=690u
+meas tran second when v(settle)=$&half rise=2 from=490u to=690u
+let ovf_restart_us = (first - 500u)*1e6
+echo "overflow with both outputs high: first restart at $&first s, second at $&second s (-1: none)"
+print ovf_restart_us
+let first = -1
+let second = -1
+meas tran first when v(settle)=$&half rise=1 from=690u to=2.15m
+meas tran second when v(settle)=$&half rise=2 from=690u to=2.15m
+echo "slow trough: first restart at $&first s, second at $&second s (-1: none)"
+let first = -1
+let second = -1
+meas tran first when v(settle)=$&half rise=1 from=2.15m to=3.8m
+meas tran second when v(settle)=$&half rise=2 from=2.15m to=3.8m
+let stuck_restart_us = (first - 2.2m)*1e6
+echo "held output: first restart at $&first s, second at $&second s (-1: none)"
+print stuck_restart_us
+
+* WINDOW AND RESTART WIDTH
+let t_near = -1
+let t_open_end = -1
+meas tran t_near when v(xstart.near)=$&half rise=1 from=690u
+meas tran t_open_end when v(xstart.window)=$&half rise=1 from=690u
+let window_us = (t_open_end - t_near)*1e6
+print window_us
+let t_set = -1
+let t_clear = -1
+meas tran t_set when v(xstart.restart)=$&half rise=1 from=2.15m
+meas tran t_clear when v(xstart.restart)=$&half fall=1 from=2.15m
+let restart_width_us = (t_clear - t_set)*1e6
+print restart_width_us
+
 let idd = -i(vdd)
-meas tran hold_end find v(xstart.hold) at=59u
-meas tran settle_end find v(settle) at=59u
-meas tran idd_end avg idd from=50u to=60u
-let idd_end_pa = idd_end*1e12
-echo "end: hold $&hold_end V, settle $&settle_end V, supply $&idd_end_pa pA"
+let idd_quiet = -1
+meas tran idd_quiet avg idd from=60u to=90u
+let idd_quiet_na = idd_quiet*1e9
+echo "supply current with the supervisor watching: $&idd_quiet_na nA"
 .endc
 .end

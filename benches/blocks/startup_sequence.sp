@@ -13,6 +13,13 @@ Ren en_pin en 1k
 Vbias bias_on 0 dc 0 pwl(0 0 7u 0 7.1u 1)
 Vdelay delay_supply 0 {vdd}
 Bdelay delay_supply idelay I=0.2u*v(bias_on)*min(1, max(0, ({vdd}-v(idelay))/0.1))
+* Diodes for the two bias lines, 0.2 uA for the 1/4 pfets on vb_tail and 2 uA for vb_cmtail as in biasgen,
+* on their own supply so that i(vdd) holds the cell alone
+Vbias_supply bias_supply 0 {vdd}
+Btail vb_tail 0 I=0.2u*v(bias_on)
+xtaildiode vb_tail vb_tail bias_supply bias_supply sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+Bcmtail bias_supply vb_cmtail I=2u*v(bias_on)
+xcmdiode vb_cmtail vb_cmtail 0 0 sky130_fd_pr__nfet_01v8 L=4 W=8 nf=4 ad=0.87 as=1.16 pd=8.32 ps=11.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * PSEUDO-RESISTORS
 * Each chain, with its fast-settle switches, follows a 0.9 V output stand-in, and 1 uA sinks stand in for biasgen.
@@ -42,7 +49,8 @@ Rpulln pull outn 20k
 Coutp outp 0 13.7p
 Coutn outn 0 13.7p
 
-xstart vdd vss en idelay settle vcm_div vcm outp outn startup
+* No overflow: the sink keeps ovf_sense low
+xstart vdd vss en en_int idelay settle vcm_div vcm outp outn ovf_sense vb_tail vb_cmtail startup
 
 * Both outputs start at 1.8 V, so the first microsecond shows the pull-down discharge.
 .ic v(outp)=1.8 v(outn)=1.8
