@@ -22,9 +22,9 @@ xresn vdd vss outn foln inp settle pseudores
 xtrim vdd vss inn trim4 trim3 trim2 trim1 trim0 trim
 
 * BIAS AND START-UP
-xbias vdd vss iref en vcm_div vcm idelay vovf folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
-* The start-up block reads the overflow slice at its former overload input until it takes ovf_sense itself.
-xstart vdd vss en idelay settle vcm_div vcm outp outn ovf_sense vb_tail vb_cmtail startup
+* biasgen takes the clean enable that the start-up block's Schmitt trigger makes, never the pin itself.
+xbias vdd vss iref en_int vcm_div vcm idelay vovf folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
+xstart vdd vss en en_int idelay settle vcm_div vcm outp outn ovf_sense vb_tail vb_cmtail startup
 
 * WIRE LOADS
 cwireinp inp vss 15f
