@@ -31,7 +31,8 @@ Ports
    * - enable
      - input
      - 0 powers the channel down: bias off, fast-settle switches closed, outputs pulled to vss. 1 starts the
-       start-up sequence.
+       start-up sequence. A Schmitt trigger takes the pin (at tt it switches at 1.07 V rising and 0.52 V
+       falling), so a level held between the rails gives a clean power-down or a clean run.
    * - trim[4:0]
      - input
      - static C0 code, nominal 10000
@@ -56,10 +57,11 @@ bench simulates the extracted core.
    * - Cell
      - Contents
    * - ota
-     - pfet_01v8 input pair in weak inversion (500/1, bulk to source), pfet tail, nfet fold diodes mirrored 1:1,
-       nfet cascodes, nfet bleed sinks (a fixed part from biasgen and a part steered by the cmfb), cascoded pfet
-       loads, res_high_po degeneration under the fold, mirror, bleed and load devices, 10 pF of MIM on each
-       output
+     - pfet_01v8 input pair in weak inversion (500/1, bulk to source), pfet tail, the overflow device (two
+       250/1 halves on the tail, gate vovf, one drain on each fold node) with a 10/1 sense slice (pin
+       ovf_sense), nfet fold diodes mirrored 1:1, nfet cascodes, nfet bleed sinks (a fixed part from biasgen and
+       a part steered by the cmfb), cascoded pfet loads, res_high_po degeneration under the fold, mirror, bleed
+       and load devices, 10 pF of MIM on each output
    * - cmfb
      - res_high_po sense resistors (4.4 Mohm) with MIM bypass, nfet pair in weak inversion against vcm, mirror
        into the diode that sets the steered bleed gates (vcmfb)
@@ -69,13 +71,14 @@ bench simulates the extracted core.
        as three nfet 0.42/1, one across each chain device in that device's p-well, with the pwell to deep
        n-well diodes in the schematic
    * - startup
-     - the settle line for the fast-settle switches, a switch across the vcm filter, an nfet pull-down on each
-       output, a current-starved delay with an early and a late tap, and the recovery supervisor (overload and
-       stuck-output filters, restart latch, vcm window comparator, fast divider)
+     - the enable Schmitt trigger (output en_int for biasgen), the settle line for the fast-settle switches, a
+       switch across the vcm filter, an nfet pull-down on each output, a current-starved delay with an early and
+       a late tap, and the recovery supervisor (stuck-output and overflow alarms, restart latch, vcm window
+       comparator, fast divider)
    * - biasgen
-     - iref diode, mirrors and replica bias for the ota and cmfb, 1 uA follower sinks from their own diode at
-       0.25 uA per square, the start-up delay current, the 0.5 vdd divider of res_high_po with its own
-       pseudo-resistor filter, power-down pulls
+     - iref diode, mirrors and replica bias for the ota and cmfb, the vovf replica, 1 uA follower sinks from
+       their own diode at 0.25 uA per square, the start-up delay current, the 0.5 vdd divider of res_high_po
+       with its own pseudo-resistor filter, power-down pulls
    * - trim
      - C0min of 1.89 pF plus five binary 90 fF MIM units, each switched by an nfet whose gate takes the bit and
        whose source takes its inverse
@@ -85,48 +88,76 @@ sinks take k I1 = 40 uA at each fold node, so the fold diode, its mirror, the nf
 carry only (1-k) I1 = 10 uA. Their noise current falls with their current, and the OTA's own output resistance
 rises by about 1/(1-k). The cmfb sets the steered part of the bleed, so k is held by the common-mode loop.
 
+One stable state
+----------------
+
+A folded cascode whose fold nodes are fed only by the input pair has a second stable state. With both outputs
+at vdd the followers lift both inputs until the pfet pair is cut off, the fixed bleed keeps the fold nodes low,
+the mirrors carry nothing and the loads hold the outputs high. The cmfb can only turn its steered bleed off,
+which creates no current. The same loop can be entered in a transient at ss_cold, where the tail has about
+0.13 V of room: the sensor's common mode and Cf's coupling from a rising output (about 0.42) lift both inputs
+together and the tail runs out of room.
+
+The overflow device removes that state by construction. It is a third pfet on the tail node, in two equal
+halves whose drains go one to each fold node, with its gate on vovf. biasgen makes vovf as vdd less the drop of
+a res_high_po (1/224) at 2 uA less the source-gate voltage of a pfet diode at the pair's current density (20/1
+at 2 uA), which is the input level at which the tail would keep only that drop of source-drain voltage. While
+the inputs sit under vovf the halves carry a few percent of the tail. When the input common mode rises past it,
+the tail current moves into the halves and returns in equal parts to both fold nodes, so each fold node keeps
+half the tail current whatever the inputs do and the tail keeps its room. The fixed bleed can never exceed
+what reaches the fold node, and the cmfb keeps control of the output common mode. Only the differential
+transconductance falls while the inputs sit high.
+
+The working inputs sit under vovf by 122 mV at ss_cold, 263 mV at tt and 419 mV at ff_hot (bench stuck_dc with
+vovf printed, schematic). A DC solve that starts with both outputs at vdd and no steering lands in the working
+point at every corner (row stuck_dc), and a transient that starts there is back in regulation within 1 ms
+(rows stuck_cm, stuck_offset, stuck_inputs, stuck_restarts). The inputs return through the chains, whose
+devices conduct like diodes under the 0.7 V that the lifted inputs put across them.
+
 Start-up
 --------
-
-The OTA has a second stable state with both outputs at vdd. The followers then lift both inputs to about
-1.3 V at tt, the pfet pair is cut off, the loads hold the outputs high, and the cmfb can only turn the bleed off,
-which creates no current. The start-up block therefore holds both outputs at vss while enable is low.
 
 The sequence after enable rises:
 
 #. biasgen brings the bias up and starts the 0.2 uA delay current, so the delay starts only once the bias
    is there.
-#. At the early tap (about 5 us) the output pull-downs release. The fast-settle switches still tie each input
+#. At the early tap (about 9 us) the output pull-downs release. The fast-settle switches still tie each input
    to its follower node, so the OTA settles in unity DC feedback from the low side.
-#. At the late tap (about 20 us) the fast-settle switches and the vcm bypass open together, and Cf holds only
+#. At the late tap (about 22 us) the fast-settle switches and the vcm bypass open together, and Cf holds only
    the OTA offset.
 
 The vcm divider stays on in power-down and the bypass is closed then, so vcm is settled when the bypass opens.
+biasgen takes en_int from the start-up block's Schmitt trigger, so every bias line and both iref paths (the
+switch into the vb_cmtail diode while enabled, the pull to vss in power-down) are driven rail to rail and one
+iref path conducts at every enable level.
 
 Recovery while enabled
 ----------------------
 
-A supervisor in startup watches the channel once the sequence has ended (late high) and acts on two kinds of
-event.
+A supervisor in startup watches the channel once the sequence has ended (late high). Every alarm charges its
+own filter, a Schmitt trigger follows the filter, and the latch is set by the level of either trip while late
+and en_int are high. The latch empties the delay capacitor, late falls and empties the filters, and the latch
+is cleared from the early tap of the rerun sequence, about 2.3 us later, so one event gives one restart. No
+pulse inside the block is shorter than about 1 us.
 
-- Loop out of regulation. Two nfets in series inside the ota, one gate on each fold node, hold the pin fold_ok
-  low while both fold diodes carry current. When the loop leaves regulation (an overload, a pressure step, or
-  the second stable state with the pair cut off) the starved side's fold node falls and fold_ok rises against a
-  0.2 uA pull-up in biasgen. A current-limited filter of about 2 us, which releases twice as fast as it
-  attacks, keeps short trips such as the SAR kick from adding up. A second detector catches an output held
-  under 0.35 vdd for about 600 us, a case in which a hard clip keeps both fold nodes fed. Its threshold sits
-  under the 0.39 vdd that a full-scale tone reaches in its troughs at ss_cold. Either alarm sets a
-  latch that empties the delay capacitor in about 20 ns, and the start-up sequence then reruns with the bias
-  up: the pull-downs hold the outputs until the early tap, and the fast-settle switches and the vcm bypass stay
-  closed until the late tap.
+- Stuck output. A pressure step leaves one output held near a rail for seconds with the loop still closed,
+  and only a restart removes the step from the inputs. The alarm arms when the lower output falls from
+  0.375 vdd to 0.35 vdd within about 11 us, and disarms when it rises back over 0.375 vdd. A step crosses
+  that band in well under 1 us. A tone crosses it in 17 us or more (a 1 V rms tone at 647 Hz at ss_cold), and
+  a full-scale trough (0.39 vdd at ss_cold) never reaches the upper level, so a step that lands in a trough is
+  caught as well. Once armed, the filter charges while the output stays under 0.35 vdd and asks for a restart
+  after about 760 us at tt.
+- Overflow. A 1 uA sink on ovf_sense sees when the sense slice carries more than half its share of the tail.
+  While it does and both outputs sit above 0.35 vdd for about 10 us, the pair is starved with the outputs at
+  their common mode, which no tone can cause, and the channel restarts.
 - Supply steps. A window comparator (weak-inversion nfet pairs with a 1:1.7 width ratio, about 22 mV each way)
-  compares vcm with the divider tap vcm_div. When they part, a 0.1 us kick closes the vcm bypass for about
-  4 us, and it kicks again while vcm stays outside. Cf is never reset for this, so a supply step leaves no
+  compares vcm with the divider tap vcm_div. When they part, a kick of about 1 us closes the vcm bypass for
+  about 4 us, and it kicks again while vcm stays outside. Cf is never reset for this, so a supply step leaves no
   offset. While enabled, a 400 kohm divider in parallel with the slow one lets vcm follow within about 0.2 us.
 
 A restart while the tone plays stores the stimulus of the moment the switches open on Cf, up to the full-scale
-peak, and the pseudo-resistor takes seconds to remove it (doc/design_review.rst, case V1). The offset rows of
-the events that restart the channel are therefore not met, and stand in signoff/pending with their figures.
+peak, and the pseudo-resistor takes seconds to remove it (doc/design_review.rst, case V1). The pressure step's
+offset row is therefore not met.
 
 In power-down an nfet takes the iref pin to vss, so the reference current has a path and the pin stays within
 the supply.
@@ -176,11 +207,12 @@ mirror's margin dips below zero then (figure headroom_any_time_mv), which is rec
 but not judged. Bench op prints the same margins at DC. The chain is about 3 Tohm at tt and 143 Gohm at ff_hot,
 so f_low runs from about 1.2 mHz at ss_cold to 0.36 Hz at ff_hot (bench ac, schematic).
 
-ngspice's operating point can land in the second stable state. The small-signal benches therefore solve a first
-operating point with the outputs tied to 0.5 vdd, open the ties, and clamp each output 0.2 V above 0.5 vdd
-through a bench-side diode that is off at the working point (bench op checks its current). They stop with an
-error when the analysis itself shows a dead channel (benches/operating_point.spice, the in-band check of bench
-noise, the signal check of bench psrr).
+Before the overflow device, ngspice's operating point could land in the second stable state. The small-signal
+benches still solve a first operating point with the outputs tied to 0.5 vdd, open the ties, and clamp each
+output 0.2 V above 0.5 vdd through a bench-side diode that is off at the working point (bench op checks its
+current), and they stop with an error when the analysis itself shows a dead channel (benches/operating_point.spice,
+the in-band check of bench noise, the signal check of bench psrr). That steering is now a first guess only: bench
+stuck_dc solves the channel without it from a guess in the old state.
 
 Layout of the core
 ------------------
@@ -486,9 +518,21 @@ with real edges, and every bench runs at the nominal trim code.
        are held closed, as while the channel settles.
      - pm_dm_deg, pm_cm_deg
    * - startup
-     - transient of 0.5 ms. The channel starts enabled in its second stable state, and a 10 us power-down
-       follows.
+     - transient of 0.5 ms. The channel starts enabled with both outputs at vdd and the inputs lifted, and a
+       10 us power-down follows.
      - settle_us, from the SAR samples
+   * - stuck_dc
+     - operating point from a guess with both outputs at vdd and the inputs 0.6 V under vdd, enable high, no
+       steering
+     - cm_error_mv, offset_mv
+   * - stuck_tran
+     - transient of 1 ms from that state (nodes held for the operating point, then released), enable high, SAR
+       switch held closed
+     - cm_error_mv, offset_mv, input_error_mv (each input against its follower node), restarts, all over the
+       last 50 us
+   * - enable_ramp
+     - transient, enable ramped from 0 to vdd over 1 ms and back over 1 ms, SAR switch held closed
+     - idd_peak_ua (1 us mean), idd_idle_ua, idd_peak_ratio, iref_max_v, iref_over_vdd_v
    * - supply
      - transient, power-down and then enabled and idle
      - idd_ua, idd_pd_ua
@@ -506,7 +550,11 @@ with real edges, and every bench runs at the nominal trim code.
      - the same figures, 1 ms to 2 ms after the step
    * - clip
      - transient, the tone ramped from full scale to 1 V rms of output over 3 ms, then back to full scale
-     - the same figures, 1 ms to 2 ms after the ramp
+     - the same figures, 1 ms to 2 ms after the ramp, and restarts
+   * - clip_low
+     - transient, the same ramp at 100 Hz over three periods, SAR switch held closed and its capacitors read at
+       200 kS/s
+     - the same figures over the 10 ms period from 1 ms after the ramp, and restarts
    * - tone (outside CI)
      - transient from power-down, a tone of any level and frequency, SAR switch held closed
      - gain_db, thd_pct and out_rms_mv of the continuous output over four whole periods (doc/datasheet.rst)
@@ -516,6 +564,8 @@ with real edges, and every bench runs at the nominal trim code.
 
 The event benches compare one tone period of SAR samples before the event with one period 1 ms after it
 (visel/recovery.py). The common-mode error is the worst sample against 0.5 times the supply of that window.
+Restarts are counted as rises of the settle line, which stays high for about 20 us on each restart, so a
+coarse time step still sees them.
 
 settle_us is the time from the rise of enable until the samples' common mode stays within 10 mV of its final
 value and their differential value within 10 mV of zero. The bench fails, rather than giving a figure, unless
