@@ -449,10 +449,10 @@ Restarts on tones above full scale at low frequency
   over about 600 us, so that a 1 kHz tone clipping on its troughs does not act. At 100 Hz a trough below
   0.35 vdd lasts several ms, as long as an output held low after a pressure step, and the detector cannot tell
   the two apart. A full-scale tone's troughs reach 0.39 vdd and stay clear.
-- Open: no fix was tried. Telling a held output from a slow tone needs another criterion than time (for example
-  the common mode of both outputs, or the inputs leaving virtual ground), which changes the supervisor and so
-  the architecture, with a design review first. No row holds this case yet: the clip event runs at 1 kHz only.
-  It stands in signoff/pending as a row not built.
+- Fix: after a design review (case F2), the stuck-output alarm arms only when the lower output falls quickly
+  into the alarm band, which a step does and a tone does not (next two entries). Bench clip_low, the clip ramp
+  at 100 Hz to 1 V rms of output, then ran with no restart at tt and ss_cold (2.5 mV and 2.3 mV of offset,
+  extracted core, schematic frame), and row low_tone_clip holds it at every corner.
 
 Datasheet's level sweep at the wrong frequency
 ----------------------------------------------
@@ -463,3 +463,36 @@ Datasheet's level sweep at the wrong frequency
   to the row, so signoff swept both.
 - Fix: the target pins --at stim_hz=1000, and tools/datasheet.py reads only run folders named with that
   frequency, so a sweep at another frequency stops it rather than entering the tables.
+
+Pressure step not armed
+-----------------------
+
+- Failed: with the stuck-output alarm armed only by a fall from 0.45 vdd to 0.35 vdd within about 11 us, bench
+  pressure at tt kept 989 mV of offset with no restart, and pressure_cm (78.6 mV) and pressure_thd (2.06%)
+  missed, two rows met before (signoff sim, extracted core, schematic frame).
+- Cause: a full-scale trough already takes the lower output to 0.40 vdd at tt and 0.39 vdd at ss_cold, so a
+  step that lands in a trough finds the window closed, and the held output never rises back over 0.45 vdd to
+  re-arm it.
+- Fix: the upper level moved to 0.375 vdd, a tap between units 12 and 13 of the fast divider (unit 13 split
+  in halves), under every full-scale trough. Bench pressure then restarted once at tt and ss_cold (common
+  mode within 2.7 mV and 6.6 mV, THD 0.015% and 0.033%), and clip_low at 100 Hz still ran with no restart.
+
+Stuck filter too slow behind its Schmitt trigger
+------------------------------------------------
+
+- Failed: once a Schmitt trigger followed the stuck-output filter, a held output restarted nothing in 1.2 ms
+  (block bench startup_restart, tt).
+- Cause: the starved stack charges the filter at about 3.8 nA, which took the old 5 pF to 0.92 V in 1.19 ms,
+  under the trigger's upper level of about 1.1 V.
+- Fix: the filter capacitor went from 50x50 to 37x37 um (2.7 pF), for a restart 762 us after the output
+  falls.
+
+Start-up block benches out of date
+----------------------------------
+
+- Failed: the block benches startup_sequence and startup_restart instantiated the start-up block with 10 pins
+  against the subcircuit's 12, so they had not run since the supervisor joined. No row reads them.
+- Cause: the supervisor's pins were added to the cell and the channel top but not to the block benches.
+- Fix: the new pins, bias-line stand-ins on their own supply, and a stretch of each supervisor case in
+  startup_restart.
+
