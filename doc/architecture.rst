@@ -151,9 +151,9 @@ pulse inside the block is shorter than about 1 us.
   While it does and both outputs sit above 0.35 vdd for about 10 us, the pair is starved with the outputs at
   their common mode, which no tone can cause, and the channel restarts.
 - Supply steps. A window comparator (weak-inversion nfet pairs with a 1:1.7 width ratio, about 22 mV each way)
-  compares vcm with the divider tap vcm_div. When they part, a kick of about 1 us closes the vcm bypass for
-  about 4 us, and it kicks again while vcm stays outside. Cf is never reset for this, so a supply step leaves no
-  offset. While enabled, a 400 kohm divider in parallel with the slow one lets vcm follow within about 0.2 us.
+  compares vcm with the divider tap vcm_div. While they are apart the vcm bypass is closed, and a starved
+  stretch keeps it closed for about 4 us after they meet again. Cf is never reset for this, so a supply step
+  leaves no offset. While enabled, a 400 kohm divider in parallel with the slow one lets vcm follow within about 0.2 us.
 
 A restart while the tone plays stores the stimulus of the moment the switches open on Cf, up to the full-scale
 peak, and the pseudo-resistor takes seconds to remove it (doc/design_review.rst, case V1). The pressure step's
