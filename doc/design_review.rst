@@ -615,6 +615,19 @@ devices or small circuits run through signoff.
      - The replica's drop is sized for at least 100 mV of margin at ss_cold.
      - bench op (vovf margin at every corner); row thd at ss_cold
 
+Two cases came from the runs of the built supervisor, after the review:
+
+- The fall from 0.45 vdd that F2 proposed missed a pressure step that lands in a full-scale trough, which is
+  already under 0.45 vdd (0.40 vdd at tt, 0.39 vdd at ss_cold): bench pressure at tt kept 989 mV with no
+  restart. The upper level moved to 0.375 vdd, under every full-scale trough, and pressure then restarted once
+  at tt and ss_cold while clip_low ran with no restart (doc/failures.rst, "Pressure step not armed"). The band
+  from 0.375 vdd to 0.35 vdd is 40 mV at 1.62 V, which a 1 V rms tone at 1 kHz crosses in about 10 us, so such
+  a tone can arm the alarm at ss_cold. Its trough under 0.35 vdd lasts about 0.39 ms, under the filter's attack,
+  and row clip_restarts holds that margin at every corner.
+- The vcm window's kick was a 0.1 us pulse, and a longer delay alone would still end early when the bypass
+  brings vcm back inside the window. The bypass stretch now takes the comparator's level, so the bypass stays
+  closed while vcm is outside and about 4 us after.
+
 The reviewer also checked, and found sound, that the tail still delivers 89 uA at 0.124 V of source-drain
 voltage with the inputs at 1.02 V and vovf at 0.398 V (44.5 uA a fold node against the 30 uA fixed bleed, model
 check at ss_cold), that the planted fault with the replica's drop resistor shorted brings the second stable state
