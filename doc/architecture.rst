@@ -58,8 +58,7 @@ bench simulates the extracted core.
      - Contents
    * - ota
      - pfet_01v8 input pair in weak inversion (500/1, bulk to source), pfet tail, the overflow device (two
-       250/1 halves on the tail, gate vovf, one drain on each fold node) with a 10/1 sense slice (pin
-       ovf_sense), nfet fold diodes mirrored 1:1, nfet cascodes, nfet bleed sinks (a fixed part from biasgen and
+       250/1 halves on the tail, gate vovf, one drain on each fold node), nfet fold diodes mirrored 1:1, nfet cascodes, nfet bleed sinks (a fixed part from biasgen and
        a part steered by the cmfb), cascoded pfet loads, res_high_po degeneration under the fold, mirror, bleed
        and load devices, 10 pF of MIM on each output
    * - cmfb
@@ -73,8 +72,8 @@ bench simulates the extracted core.
    * - startup
      - the enable Schmitt trigger (output en_int for biasgen), the settle line for the fast-settle switches, a
        switch across the vcm filter, an nfet pull-down on each output, a current-starved delay with an early and
-       a late tap, and the recovery supervisor (stuck-output and overflow alarms, restart latch, vcm window
-       comparator, fast divider)
+       a late tap, and the recovery supervisor (stuck-output alarm, restart latch, vcm window comparator, fast
+       divider)
    * - biasgen
      - iref diode, mirrors and replica bias for the ota and cmfb, the vovf replica, 1 uA follower sinks from
        their own diode at 0.25 uA per square, the start-up delay current, the 0.5 vdd divider of res_high_po
@@ -111,8 +110,9 @@ transconductance falls while the inputs sit high.
 The working inputs sit under vovf by 122 mV at ss_cold, 263 mV at tt and 419 mV at ff_hot (bench stuck_dc with
 vovf printed, schematic). A DC solve that starts with both outputs at vdd and no steering lands in the working
 point at every corner (row stuck_dc), and a transient that starts there is back in regulation within 1 ms
-(rows stuck_cm, stuck_offset, stuck_inputs, stuck_restarts). The inputs return through the chains, whose
-devices conduct like diodes under the 0.7 V that the lifted inputs put across them.
+with no restart (rows stuck_cm, stuck_offset, stuck_inputs, stuck_restarts). The outputs return within about
+2 us. The inputs return through the chains, whose devices conduct like diodes under the 0.7 V that the lifted
+inputs put across them, so the pair is starved for well under 1 ms and needs no alarm.
 
 Start-up
 --------
@@ -134,9 +134,9 @@ iref path conducts at every enable level.
 Recovery while enabled
 ----------------------
 
-A supervisor in startup watches the channel once the sequence has ended (late high). Every alarm charges its
-own filter, a Schmitt trigger follows the filter, and the latch is set by the level of either trip while late
-and en_int are high. The latch empties the delay capacitor, late falls and empties the filters, and the latch
+A supervisor in startup watches the channel once the sequence has ended (late high). The alarm charges a
+filter, a Schmitt trigger follows the filter, and the latch is set by the level of the trip while late and
+en_int are high. The latch empties the delay capacitor, late falls and empties the filters, and the latch
 is cleared from the early tap of the rerun sequence, about 2.3 us later, so one event gives one restart. No
 pulse inside the block is shorter than about 1 us.
 
@@ -147,9 +147,6 @@ pulse inside the block is shorter than about 1 us.
   a full-scale trough (0.39 vdd at ss_cold) never reaches the upper level, so a step that lands in a trough is
   caught as well. Once armed, the filter charges while the output stays under 0.35 vdd and asks for a restart
   after about 760 us at tt.
-- Overflow. A 1 uA sink on ovf_sense sees when the sense slice carries more than half its share of the tail.
-  While it does and both outputs sit above 0.35 vdd for about 10 us, the pair is starved with the outputs at
-  their common mode, which no tone can cause, and the channel restarts.
 - Supply steps. A window comparator (weak-inversion nfet pairs with a 1:1.7 width ratio, about 22 mV each way)
   compares vcm with the divider tap vcm_div. While they are apart the vcm bypass is closed, and a starved
   stretch keeps it closed for about 4 us after they meet again. Cf is never reset for this, so a supply step

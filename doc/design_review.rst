@@ -586,10 +586,11 @@ devices or small circuits run through signoff.
        check), and the inputs drain through the pseudo-resistors in about 4 minutes. No alarm sees it, and a
        fold mismatch of 16 nA would put the differential output outside 10 mV.
      - risks a row, and leaves a state no row sees
-     - A sense slice of 1/50 of the overflow device (pin ovf_sense): when it carries more than half the tail's
-       share while both outputs sit above 0.35 vdd for about 10 us, the supervisor restarts the channel. A tone
-       cannot meet it: half the tail in overflow needs an input common mode that puts one output past 0.35 vdd.
-       The transient row also holds the inputs at their follower nodes.
+     - A sense slice of 1/50 of the overflow device and an alarm on it were built, then removed (see below).
+       The runs show that the inputs do not drain linearly: under the 0.7 V that the lifted inputs put across
+       them, the chain devices conduct like diodes, and bench stuck_tran left the inputs 15 mV from their
+       follower nodes after 1 ms at ss_cold with no restart. The transient row holds the inputs at their
+       follower nodes.
      - rows stuck_inputs and stuck_restarts (at most 1)
    * - F2
      - With the 0.35 vdd threshold and the 600 us filter, a 100 Hz tone keeps one output under the threshold for
@@ -615,7 +616,7 @@ devices or small circuits run through signoff.
      - The replica's drop is sized for at least 100 mV of margin at ss_cold.
      - bench op (vovf margin at every corner); row thd at ss_cold
 
-Two cases came from the runs of the built supervisor, after the review:
+Three cases came from the runs of the built supervisor, after the review:
 
 - The fall from 0.45 vdd that F2 proposed missed a pressure step that lands in a full-scale trough, which is
   already under 0.45 vdd (0.40 vdd at tt, 0.39 vdd at ss_cold): bench pressure at tt kept 989 mV with no
@@ -624,6 +625,11 @@ Two cases came from the runs of the built supervisor, after the review:
   from 0.375 vdd to 0.35 vdd is 40 mV at 1.62 V, which a 1 V rms tone at 1 kHz crosses in about 10 us, so such
   a tone can arm the alarm at ss_cold. Its trough under 0.35 vdd lasts about 0.39 ms, under the filter's attack,
   and row clip_restarts holds that margin at every corner.
+- The overflow alarm of case F1 fired on events inside the range. Bench supply_step at ss_cold restarted once
+  with a 100 ns step (297 mV of offset left) and not with a 50 ns step (15.0 mV), so after the drop to 1.62 V
+  the inputs sit near vovf and the alarm is marginal, and bench overload at ss_cold restarted five times after
+  the burst (50 ns step). Since the stuck state needs no restart (case F1), the alarm and the sense slice were
+  removed, which leaves the stuck-output alarm as the only one.
 - The vcm window's kick was a 0.1 us pulse, and a longer delay alone would still end early when the bypass
   brings vcm back inside the window. The bypass stretch now takes the comparator's level, so the bypass stays
   closed while vcm is outside and about 4 us after.

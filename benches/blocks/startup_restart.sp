@@ -1,4 +1,4 @@
-startup restarts: power-down, overflow, a slow trough and a held output
+startup restarts: power-down, a slow trough and a held output
 .include $ROOT/build/cells/startup.spice
 .include $ROOT/build/cells/pseudores.spice
 
@@ -52,15 +52,7 @@ Rpulln outn_src outn 20k
 Coutp outp 0 13.7p
 Coutn outn 0 13.7p
 
-* OVERFLOW SLICE
-* The core's slice sources current into ovf_sense: 0.8 uA (under half scale) from 100 us and 2 uA with outp
-* low from 250 us, each for 40 us, and 2 uA with both outputs high from 500 us for 20 us (in the channel the
-* restart ends it).
-Iovf vdd_ovf ovf_sense pwl(0 0 100u 0 100.1u 0.8u 140u 0.8u 140.1u 0 250u 0 250.1u 2u 290u 2u 290.1u 0
-+ 500u 0 500.1u 2u 520u 2u 520.1u 0)
-Vovf vdd_ovf 0 {vdd}
-
-xstart vdd vss en en_int idelay settle vcm_div vcm outp outn ovf_sense vb_tail vb_cmtail startup
+xstart vdd vss en en_int idelay settle vcm_div vcm outp outn vb_tail vb_cmtail startup
 
 .control
 set noaskquit
@@ -86,8 +78,8 @@ let settle = v(settle)
 echo "settled: ramp $&ramp V, hold $&hold V, settle $&settle V, supply $&idd_settled pA"
 echo "leakage into the cell (fA): inn $&leak_inn, inp $&leak_inp, vcm $&leak_vcm"
 
-save v(vdd) v(en) v(en_int) v(idelay) v(xstart.hold) v(settle) v(outp) v(outn) v(ovf_sense) i(vdd)
-+ v(xstart.restart) v(xstart.stuck) v(xstart.ovf_filter) v(xstart.armed) v(xstart.window) v(xstart.near)
+save v(vdd) v(en) v(en_int) v(idelay) v(xstart.hold) v(settle) v(outp) v(outn) i(vdd)
++ v(xstart.restart) v(xstart.stuck) v(xstart.armed) v(xstart.window) v(xstart.near)
 + v(xstart.low) v(xstart.rearm)
 tran 20n 3.8m 0 50n
 write startup_restart.raw
@@ -123,26 +115,7 @@ let late_us = (t_late - t_rise)*1e6
 echo "restart: early tap $&early_us us, late tap $&late_us us after enable"
 
 * SUPERVISOR
-* Restarts in each stretch, counted as rises of settle: none for the overflow under half scale, none for the
-* overflow with outp low, one for the overflow with both outputs high, none for the slow trough, one for the
-* held output.
-let first = -1
-let second = -1
-meas tran first when v(settle)=$&half rise=1 from=60u to=240u
-meas tran second when v(settle)=$&half rise=2 from=60u to=240u
-echo "overflow under half scale: first restart at $&first s, second at $&second s (-1: none)"
-let first = -1
-let second = -1
-meas tran first when v(settle)=$&half rise=1 from=240u to=490u
-meas tran second when v(settle)=$&half rise=2 from=240u to=490u
-echo "overflow with outp low: first restart at $&first s, second at $&second s (-1: none)"
-let first = -1
-let second = -1
-meas tran first when v(settle)=$&half rise=1 from=490u to=690u
-meas tran second when v(settle)=$&half rise=2 from=490u to=690u
-let ovf_restart_us = (first - 500u)*1e6
-echo "overflow with both outputs high: first restart at $&first s, second at $&second s (-1: none)"
-print ovf_restart_us
+* Restarts in each stretch, counted as rises of settle: none for the slow trough, one for the held output.
 let first = -1
 let second = -1
 meas tran first when v(settle)=$&half rise=1 from=690u to=2.15m

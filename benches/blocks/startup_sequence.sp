@@ -49,8 +49,7 @@ Rpulln pull outn 20k
 Coutp outp 0 13.7p
 Coutn outn 0 13.7p
 
-* No overflow: the sink keeps ovf_sense low
-xstart vdd vss en en_int idelay settle vcm_div vcm outp outn ovf_sense vb_tail vb_cmtail startup
+xstart vdd vss en en_int idelay settle vcm_div vcm outp outn vb_tail vb_cmtail startup
 
 * Both outputs start at 1.8 V, so the first microsecond shows the pull-down discharge.
 .ic v(outp)=1.8 v(outn)=1.8
