@@ -627,8 +627,9 @@ Three cases came from the runs of the built supervisor, after the review:
   and row clip_restarts holds that margin at every corner.
 - The overflow alarm of case F1 fired on events inside the range. Bench supply_step at ss_cold restarted once
   with a 100 ns step (297 mV of offset left) and not with a 50 ns step (15.0 mV), so after the drop to 1.62 V
-  the inputs sit near vovf and the alarm is marginal, and bench overload at ss_cold restarted five times after
-  the burst (50 ns step). Since the stuck state needs no restart (case F1), the alarm and the sense slice were
+  the inputs sit near vovf and the alarm is marginal. No other alarm can act there, since both outputs stay
+  near 0.5 vdd. Bench overload at ss_cold restarted five times around the burst (50 ns step); the run saved no
+  alarm node, so which alarm fired there is not known. Since the stuck state needs no restart (case F1), the alarm and the sense slice were
   removed, which leaves the stuck-output alarm as the only one.
 - The vcm window's kick was a 0.1 us pulse, and a longer delay alone would still end early when the bypass
   brings vcm back inside the window. The bypass stretch now takes the comparator's level, so the bypass stays

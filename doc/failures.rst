@@ -501,11 +501,13 @@ Overflow alarm on events inside the range
 
 - Failed: the supervisor's overflow alarm (a 1/50 slice of the overflow device against a 1 uA sink, both
   outputs above 0.35 vdd for about 10 us) restarted the channel after the supply step at ss_cold in a run with
-  a 100 ns step (297 mV of offset left, against 15.0 mV with a 50 ns step and no restart), and five times after
-  the overload burst at ss_cold with a 50 ns step (signoff sim of copies, extracted core, schematic frame).
+  a 100 ns step (297 mV of offset left, against 15.0 mV with a 50 ns step and no restart). The stuck-output
+  alarm cannot act there, since both outputs stay near 0.5 vdd (signoff sim of copies, extracted core,
+  schematic frame). Bench overload at ss_cold also restarted five times around the burst, by an alarm the run
+  did not record.
 - Cause: after the drop to 1.62 V the inputs sit near the new vovf, so about half the tail flows through the
   overflow device for as long as the pseudo-resistors take to move the inputs, and the alarm sits on its
-  threshold. After the burst the inputs are displaced in the same way.
+  threshold.
 - Fix: the alarm and the sense slice were removed. Bench stuck_tran had shown that the lifted inputs return
   through the chains within 1 ms without a restart (15 mV from their follower nodes at ss_cold).
 
