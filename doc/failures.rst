@@ -511,3 +511,34 @@ Overflow alarm on events inside the range
 - Fix: the alarm and the sense slice were removed. Bench stuck_tran had shown that the lifted inputs return
   through the chains within 1 ms without a restart (15 mV from their follower nodes at ss_cold).
 
+
+vovf sink without room at ss_cold
+---------------------------------
+
+- Failed: the vovf replica's sink, a copy of the bleed reference (nfet 2/4 on vb_bleed with five 1/122.7
+  strips), ran in triode at 1.64 uA instead of 2 uA at ss_cold (schematic DC check).
+- Cause: its degeneration drops about 0.4 V, and vovf sits near 0.43 V there.
+- Fix: an 8/4 copy of the iref diode on vb_cmtail without degeneration, which carries 1.96 uA, 2.00 uA and
+  2.04 uA at ss_cold, tt and ff_hot.
+
+Tail under vdsat in full overflow
+---------------------------------
+
+- Failed: with the inputs charged high, so that the overflow halves carry the whole tail, the tail sits 11 mV,
+  30 mV and 53 mV under its vdsat at ss_cold, tt and ff_hot and carries 88 uA, 86 uA and 80 uA (schematic DC
+  check).
+- Cause: vovf sits I R (1/224 strip at 2 uA, 163 mV to 128 mV over the resistor corners) plus one pair Vsg
+  under vdd, so the tail keeps about I R less the overflow's extra Vsg. Keeping the working inputs 100 mV under
+  vovf at ss_cold leaves no more room, and I R follows the resistor corner while the tail's vdsat does not.
+- Open: each fold node still gets at least 40 uA against the 30 uA fixed bleed, so the second stable state
+  stays removed at every corner (row stuck_dc). Full room would need an I R that does not follow the resistor
+  corner, or a tail with a lower vdsat.
+
+Overflow row without enough well taps
+-------------------------------------
+
+- Failed: the first drawn overflow row, with n-taps at its ends only, broke Magic's rule LU.3 (p-diffusion more
+  than 15 um from an n-tap).
+- Cause: the row is about 30 um long from tap to tap.
+- Fix: an n-tap ring around the row, which sits above the tail in its own n-well tied to the tail, since the
+  pair's well had no room for 51 more fingers.
