@@ -7,9 +7,9 @@ vdd vdd 0 {vdd}
 
 * CHANNEL, OPENED AT THE OTA INPUTS AND AT THE BLEED GATES
 xframe vdd 0 sensor inn outp outn vcm vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail iref en
-+ trim4 trim3 trim2 trim1 trim0 ovf_sense frame
++ trim4 trim3 trim2 trim1 trim0 frame
 xcore vdd 0 gatep gaten outp outn vcm vcmfb bleedgate vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
-+ ovf_sense core
++ core
 .include $ROOT/benches/operating_point.spice
 * supervisor at rest, as in supervisor_rest.spice for a channel instantiated whole
 .nodeset v(vcm)={0.5 * vdd} v(xframe.idelay)={vdd} v(xframe.xstart.recent_b)={vdd}

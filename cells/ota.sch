@@ -17,7 +17,6 @@ C {iopin.sym} -880 -200 0 0 {name=p10 lab=vb_pload}
 C {iopin.sym} -880 0 0 0 {name=p11 lab=vb_pcas}
 C {iopin.sym} -880 250 0 0 {name=p12 lab=vb_ncas}
 C {iopin.sym} -520 400 0 1 {name=p13 lab=vb_bleed}
-C {iopin.sym} 20 -400 0 0 {name=p14 lab=ovf_sense}
 N -1500 -800 1500 -800 {lab=vdd}
 N -1500 800 1500 800 {lab=vss}
 
@@ -268,13 +267,6 @@ the pair} -240 -520 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 -510 0 1 {name=l45 lab=tail}
 C {lab_pin.sym} -80 -480 0 1 {name=l46 lab=tail}
 C {lab_pin.sym} -80 -450 0 1 {name=l47 lab=foldp}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MOVFSENSE W=10 L=1 nf=1}
-T {1/50 slice,
-one finger} 40 -440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -510 0 1 {name=l48 lab=tail}
-C {lab_pin.sym} 20 -480 0 1 {name=l49 lab=tail}
-N 20 -450 20 -400 {lab=ovf_sense}
-C {lab_pin.sym} -20 -480 0 0 {name=l50 lab=vovf}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -480 0 1 {name=MOVFN W=250 L=1 nf=25}
 T {half of
 the pair} 130 -520 0 0 0.2 0.2 {}

@@ -331,15 +331,14 @@ hw m2 [expr {$steery - 1.5}] [expr {-1.5 * 5.2 - 2.145}] 10.6
 ring p -38.0 [expr {$steery - 3.8}] 38.0 [expr {$bleedy1 + 2.2}]
 
 # OVERFLOW
-# One row above the tail in a well of its own, tied to the tail: the P half (drains on foldp), the sense slice and
-# the N half (drains on foldn), with a shorted dummy at each end. The gates share the bottom strap, vovf.
+# One row above the tail in a well of its own, tied to the tail: the P half (drains on foldp) and the N half
+# (drains on foldn), with a shorted dummy at each end. The gates share the bottom strap, vovf.
 set ovfy 131.0
 mos ovfp pfet_01v8 10 1 25 -18.0 $ovfy
-mos ovfsense pfet_01v8 10 1 1 0 $ovfy
 mos ovfn pfet_01v8 10 1 25 18.0 $ovfy
 set ovfgate [lindex $gate(ovfp) 1]
 rect m1 [expr {[first ovfp] + 0.165}] [expr {$ovfgate - 0.115}] [expr {[last ovfn] - 0.165}] [expr {$ovfgate + 0.115}]
-foreach name {ovfp ovfsense ovfn} {
+foreach name {ovfp ovfn} {
   tie $name 0 [expr {$ovfy + 1.2}]
   tie $name 1 [expr {$ovfy - 1.2}]
 }
@@ -655,7 +654,6 @@ pin vcm m2 0 $vcmy
 pin vcmfb m2 0 [expr {$cmy - 1.0}]
 pin steer m1 0 $steergate
 pin vovf m1 0 $ovfgate
-pin ovf_sense m2 [column ovfsense 1] [expr {$ovfy - 1.2}]
 pin vb_tail m1 0 $vbtaily
 pin vb_pload m2 0 121.0
 pin vb_pcas m2 0 122.0

@@ -1,15 +1,15 @@
 * Visel-front channel: core and frame, with Cf and the estimated wire loads
 
 .subckt visel vdd vss sensor outp outn iref en trim4 trim3 trim2 trim1 trim0
-xcore vdd vss sensor inn outp outn vcm vcmfb vcmfb vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail ovf_sense
+xcore vdd vss sensor inn outp outn vcm vcmfb vcmfb vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
 + core
 xframe vdd vss sensor inn outp outn vcm vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail iref en
-+ trim4 trim3 trim2 trim1 trim0 ovf_sense frame
++ trim4 trim3 trim2 trim1 trim0 frame
 .ends visel
 
 * The frame holds everything around the core, so a loop-gain bench can open the loop at the OTA inputs.
 .subckt frame vdd vss inp inn outp outn vcm vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail iref en
-+ trim4 trim3 trim2 trim1 trim0 ovf_sense
++ trim4 trim3 trim2 trim1 trim0
 
 * FEEDBACK
 * Top plates on the inputs. 2.506 pF lands the tt gain near -0.02 dB with the parasitics counted.
@@ -24,7 +24,7 @@ xtrim vdd vss inn trim4 trim3 trim2 trim1 trim0 trim
 * BIAS AND START-UP
 * biasgen takes the clean enable that the start-up block's Schmitt trigger makes, never the pin itself.
 xbias vdd vss iref en_int vcm_div vcm idelay vovf folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
-xstart vdd vss en en_int idelay settle vcm_div vcm outp outn ovf_sense vb_tail vb_cmtail startup
+xstart vdd vss en en_int idelay settle vcm_div vcm outp outn vb_tail vb_cmtail startup
 
 * WIRE LOADS
 cwireinp inp vss 15f

@@ -19,9 +19,8 @@ Vsaroff saroff 0 {(1-sar_on)*vdd}
 
 * CLOSED LOOP
 xbias vdd vss iref en vcm_div vcm idelay vovf folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
-xcore vdd vss inp inn outp outn vcm vcmfb vcmfb vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail ovf_sense
+xcore vdd vss inp inn outp outn vcm vcmfb vcmfb vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
 + core
-vovfsense ovf_sense vss 0
 
 * sensor, matching and feedback capacitors
 Vstim stim 0 dc 0 ac 1 sin(0 {stim_pk} 1k)
@@ -60,8 +59,7 @@ xbias2 vdd vss iref2 en vcm_div2 vcm2 idelay2 vovf2 folp2 foln2 vb_tail2 vb_ploa
 Iref2 vref iref2 2u
 Vdelay2 idelay2 0 0.9
 xcore2 vdd vss gatep2 gaten2 outp2 outn2 vcm2 vcmfb2 steer2 vovf2 vb_tail2 vb_pload2 vb_pcas2 vb_ncas2 vb_bleed2 vb_cmtail2
-+ ovf_sense2 core
-vovfsense2 ovf_sense2 vss 0
++ core
 Vprobep gatep2 inp2 dc 0 ac 0
 Vproben gaten2 inn2 dc 0 ac 0
 Iprobep 0 gatep2 dc 0 ac 0

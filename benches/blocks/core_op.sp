@@ -18,9 +18,8 @@ Vdelay idelay 0 0.9
 
 * CORE AND BIAS
 xbias vdd vss iref en vcm_div vcm idelay vovf folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
-xcore vdd vss inp inn outp outn vcm vcmfb vcmfb vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail ovf_sense
+xcore vdd vss inp inn outp outn vcm vcmfb vcmfb vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
 + core
-vovfsense ovf_sense vss 0
 
 * FOLLOWER AND PSEUDO-RESISTOR STAND-INS
 * The follower stand-ins clip at vdd - 1.3 V so that the bench has no second DC solution with the outputs at vdd.

@@ -18,9 +18,8 @@ Vsaroff saroff 0 {(1-sar_on)*vdd}
 
 * CLOSED LOOP
 xbias vdd vss iref en vcm_div vcm idelay vovf folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail biasgen
-xcore vdd vss inp inn outp outn vcm vcmfb vcmfb vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail ovf_sense
+xcore vdd vss inp inn outp outn vcm vcmfb vcmfb vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
 + core
-vovfsense ovf_sense vss 0
 
 * sensor, matching and feedback capacitors
 Vstim stim 0 0

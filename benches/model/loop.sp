@@ -12,9 +12,8 @@ vdelay idelay 0 {0.5 * vdd}
 lvcm vcm vcm_div 1e9
 xbias vdd 0 iref en vcm_div vcm idelay vovf folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
 + biasgen
-xcore vdd 0 inp inn outp outn vcm vcmfb vcmfb vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail ovf_sense
+xcore vdd 0 inp inn outp outn vcm vcmfb vcmfb vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
 + core
-vovfsense ovf_sense 0 0
 
 * FEEDBACK AND MATCHING
 * The fast-settle switches are closed for a first operating point and opened before every analysis.

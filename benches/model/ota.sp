@@ -14,9 +14,8 @@ vfoln foln 0 {vin_dc}
 lvcm vcm vcm_div 1e9
 xbias vdd 0 iref en vcm_div vcm idelay vovf folp foln vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
 + biasgen
-xcore vdd 0 inp inn outp outn vcm vcmfb steer vovf vb_tail vb_pload vb_pcas vb_ncas bleedgate vb_cmtail ovf_sense
+xcore vdd 0 inp inn outp outn vcm vcmfb steer vovf vb_tail vb_pload vb_pcas vb_ncas bleedgate vb_cmtail
 + core
-vovfsense ovf_sense 0 0
 
 * BLEED SWITCH
 * kmode=0 turns the fixed and the steered bleed off
