@@ -226,8 +226,10 @@ The layout is mirror-symmetric about a vertical axis, with the P side (outp, fol
   B A B A B), with a shorted dummy at each end of each row. It has its own n-well, tied to the tail by an
   n-tap ring, inside a p-tap ring. inp and inn run on metal2 in the channel between the rows and touch only
   gates, with no junction and no output wire near them.
-- The tail is above the pair. Below it the bleed sinks form two crossed rows of five 3-finger units, the
-  steered sinks a row P N N P, with the overload detector beside them.
+- The tail is above the pair, and the overflow device is one row above the tail in an n-well of its own,
+  tied to the tail by an n-tap ring: the P half (drains on foldp), then the N half, with a dummy at each end.
+  The pair's well had no room for its 50 fingers. The halves' drains reach the fold lines at the sides. Below
+  the pair the bleed sinks form two crossed rows of five 3-finger units, and the steered sinks a row P N N P.
 - Each side's fold diode and mirror are interdigitated F M M F next to the pair, so the fold node runs about
   40 um from the pair drains. The nfet cascode is outside them, and the load and pfet cascode are above, the
   cascode in a well of its own tied to loadp or loadn.
@@ -238,7 +240,9 @@ The layout is mirror-symmetric about a vertical axis, with the P side (outp, fol
   ends. The compensation capacitors (2 x 50x50 a side) are at the outer edges, with the 22x22 sense bypass
   capacitors beside the strings.
 
-Figures of ``signoff run signoff/core.toml``:
+Figures of ``signoff run signoff/core.toml`` with the overflow row (the per-net capacitances below are from
+the run before it, when the fold nodes carried 143 fF and 141 fF; with the overflow drains they carry about
+183 fF):
 
 .. list-table::
    :header-rows: 1
@@ -246,9 +250,9 @@ Figures of ``signoff run signoff/core.toml``:
    * - Figure
      - Value
    * - Area (core.area_um2)
-     - 52415 um2 (410 um by 128 um)
+     - 55798 um2
    * - Wiring capacitance, all nets (core.wiring_fF)
-     - 2450 fF
+     - 2700 fF
    * - DRC, Magic's full rules and the PDK's KLayout deck
      - no violation
    * - LVS
