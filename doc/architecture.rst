@@ -107,9 +107,10 @@ half the tail current whatever the inputs do and the tail keeps its room. The fi
 what reaches the fold node, and the cmfb keeps control of the output common mode. Only the differential
 transconductance falls while the inputs sit high.
 
-The working inputs sit under vovf by 122 mV at ss_cold, 263 mV at tt and 419 mV at ff_hot (bench stuck_dc with
-vovf printed, schematic). A DC solve that starts with both outputs at vdd and no steering lands in the working
-point at every corner (row stuck_dc), and a transient that starts there is back in regulation within 1 ms
+The working inputs sit under vovf by 122 mV at ss_cold, 263 mV at tt and 419 mV at ff_hot (DC check on the
+schematic). With both outputs held together anywhere from 0.5 vdd + 0.1 V up to vdd, the channel pulls them
+down by at least 2.1 uA at every corner (bench stuck_dc, extracted core), so no second DC solution lies above
+the working point (row stuck_dc), and a transient that starts there is back in regulation within 1 ms
 with no restart (rows stuck_cm, stuck_offset, stuck_inputs, stuck_restarts). The outputs return within about
 2 us. The inputs return through the chains, whose devices conduct like diodes under the 0.7 V that the lifted
 inputs put across them, so the pair is starved for well under 1 ms and needs no alarm.
@@ -209,7 +210,7 @@ benches still solve a first operating point with the outputs tied to 0.5 vdd, op
 output 0.2 V above 0.5 vdd through a bench-side diode that is off at the working point (bench op checks its
 current), and they stop with an error when the analysis itself shows a dead channel (benches/operating_point.spice,
 the in-band check of bench noise, the signal check of bench psrr). That steering is now a first guess only: bench
-stuck_dc solves the channel without it from a guess in the old state.
+stuck_dc holds the outputs between the working point and vdd instead and reads the channel's pull.
 
 Layout of the core
 ------------------
@@ -523,9 +524,9 @@ with real edges, and every bench runs at the nominal trim code.
        10 us power-down follows.
      - settle_us, from the SAR samples
    * - stuck_dc
-     - operating point from a guess with both outputs at vdd and the inputs 0.6 V under vdd, enable high, no
-       steering
-     - cm_error_mv, offset_mv
+     - DC sweep of a source that holds both outputs through 1 kohm each, from 0.5 vdd + 0.1 V to vdd, enable
+       high, sequence finished
+     - pull_min_ua (the least current the channel pulls down on its outputs over the sweep), pull_at_vdd_ua
    * - stuck_tran
      - transient of 1 ms from that state (nodes held for the operating point, then released), enable high, SAR
        switch held closed

@@ -553,7 +553,8 @@ devices or small circuits run through signoff.
      - Overflow device: a third pfet on the tail node, in two halves whose drains return the tail current
        equally to both fold nodes once the input common mode passes vovf. Each fold node keeps half the tail
        current whatever the inputs do, so the fixed bleed can never exceed what reaches it.
-     - rows stuck_dc, stuck_cm, stuck_offset, stuck_inputs, stuck_restarts; fault replica_drop_shorted
+     - rows stuck_dc (the channel's least pull-down on its outputs held from 0.5 vdd + 0.1 V to vdd), stuck_cm,
+       stuck_offset, stuck_inputs, stuck_restarts; fault replica_drop_shorted
    * - K4
      - An enable held between the logic levels leaves the channel half on: 46 uA at 0.9 V at ff_hot, and at
        ss_cold neither iref path conducts, so the bench's source drives the pin to 20.8 V.

@@ -542,3 +542,18 @@ Overflow row without enough well taps
 - Cause: the row is about 30 um long from tap to tap.
 - Fix: an n-tap ring around the row, which sits above the tail in its own n-well tied to the tail, since the
   pair's well had no room for 51 more fingers.
+
+DC check from the old state fell back on a transient operating point
+--------------------------------------------------------------------
+
+- Failed: bench stuck_dc, a plain operating point from a guess with both outputs at vdd, gave 93 mV of
+  common-mode error at ss_cold and 76 mV at ff_hot in the signoff run after the supervisor was rebuilt, with
+  the fast-settle switches closed and the delay capacitor at 0.61 V.
+- Cause: gmin and source stepping failed from that guess, and ngspice's transient operating point started the
+  channel afresh and stopped halfway through the start-up sequence. More first guesses of the supervisor's nodes
+  and continuation from outputs tied at vdd did not help: the continuation fails exactly where the old state
+  ceases to be a solution, and the fallback hides that.
+- Fix: the bench holds both outputs through 1 kohm from a source swept from 0.5 vdd + 0.1 V to vdd, which
+  converges at every point, and reports the least current the channel pulls down on its outputs (2.1 uA to
+  10.2 uA over the corners, extracted core). With the replica's drop resistor shorted it reads -19.6 uA at tt
+  and -19.2 uA at ff_hot.
