@@ -108,13 +108,15 @@ Ports, blocks and the start-up sequence are described in doc/architecture.rst. T
   not supported.
 - A power-down lasts at least 10 us.
 
-While enabled, a supervisor in startup restarts the start-up sequence when the loop leaves regulation
-(overload, a pressure step, the OTA's second stable state with both outputs at vdd) and closes the vcm bypass
-alone when vcm parts from its divider after a supply step. A restart empties Cf, so while a signal plays it
-leaves the stimulus of that moment on the output as an offset, which decays only over seconds. The
-stuck-output detector keys on time alone, so at ss_cold a tone above full scale at 100 Hz or 200 Hz (387 mV rms
-of output and more) trips it in its troughs and restarts the channel; full-scale tones do not (make datasheet's
-level sweep, extracted core, schematic frame; doc/failures.rst).
+The enable pin goes through a Schmitt trigger, so a slow edge or a level held between the rails gives either a
+clean power-down or a clean run, and the iref pin keeps a path inside the supply in every state (bench
+enable_ramp). The OTA has one stable state: an overflow device on its tail feeds both fold nodes whatever the
+inputs do, so the outputs cannot stay at vdd (benches stuck_dc and stuck_tran). While enabled, a supervisor in
+startup restarts the start-up sequence only when an output falls fast into the band under 0.375 vdd and then
+stays under 0.35 vdd for about 0.5 ms to 0.8 ms, as after a pressure step. Tones up to 1 V rms of output at
+100 Hz and 1 kHz clip and recover without a restart (benches clip_low and clip). A restart empties Cf, so while
+a signal plays it leaves the stimulus of that moment on the output as an offset, which decays only over
+seconds.
 
 ## Running it
 
@@ -125,7 +127,7 @@ On a fresh machine with the kit under $PDK_ROOT, xschem, Magic, ngspice and sign
 | the channel at tt, every bench, results printed | `make typical` |
 | the tests (installs numpy, scipy and pytest, then runs `make check`) | `bash .ci/run` |
 | outside CI: 10 ms supply ramp, enable 100 us after it, at tt, ss_cold and ff_hot | `make ramp` |
-| outside CI: each block's shortest bench at the specification's crossings | `make crossings` |
+| outside CI: each block's shortest bench and bench main at eight crossings of the specification's ranges (JOBS=N runs N at a time) | `make crossings` |
 | outside CI: known-answer noise benches | `make known-answers` |
 | the leaf netlists from cells/*.sch (build/cells/) | `make netlist` |
 | outside CI: the runs and plots of doc/datasheet.rst, about 30 minutes on 2 cores | `make datasheet` |
