@@ -3,7 +3,7 @@
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/sar_tracking.spice
 .include $ROOT/benches/supervisor_rest.spice
-.param en_start={vdd}
+.param en_start={vdd} t_disable=1 t_enable=2
 vdd vdd 0 {vdd}
 xdut vdd 0 sensor outp outn iref en trim4 trim3 trim2 trim1 trim0 visel
 * The operating point is solved with these nodes held, so the bias and the supervisor start settled and at rest,

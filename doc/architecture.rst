@@ -110,10 +110,10 @@ transconductance falls while the inputs sit high.
 The working inputs sit under vovf by 122 mV at ss_cold, 263 mV at tt and 419 mV at ff_hot (DC check on the
 schematic). With both outputs held together anywhere from 0.5 vdd + 0.1 V up to vdd, the channel pulls them
 down by at least 2.1 uA at every corner (bench stuck_dc, extracted core), so no second DC solution lies above
-the working point (row stuck_dc), and a transient that starts there is back in regulation within 1 ms
-with no restart (rows stuck_cm, stuck_offset, stuck_inputs, stuck_restarts). The outputs return within about
-2 us. The inputs return through the chains, whose devices conduct like diodes under the 0.7 V that the lifted
-inputs put across them, so the pair is starved for well under 1 ms and needs no alarm.
+the working point (row stuck_dc). A transient that starts in the old state, with enable high and no
+power-down, is not yet back in regulation after 1 ms: the lifted inputs hold their charge, the pair stays
+starved, and at ff_hot the outputs also stay high (rows stuck_cm, stuck_offset, stuck_inputs, listed in
+signoff/pending with their figures). No alarm acts on that state now (row stuck_restarts reads 0).
 
 Start-up
 --------

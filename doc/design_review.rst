@@ -587,11 +587,11 @@ devices or small circuits run through signoff.
        check), and the inputs drain through the pseudo-resistors in about 4 minutes. No alarm sees it, and a
        fold mismatch of 16 nA would put the differential output outside 10 mV.
      - risks a row, and leaves a state no row sees
-     - A sense slice of 1/50 of the overflow device and an alarm on it were built, then removed (see below).
-       The runs show that the inputs do not drain linearly: under the 0.7 V that the lifted inputs put across
-       them, the chain devices conduct like diodes, and bench stuck_tran left the inputs 15 mV from their
-       follower nodes after 1 ms at ss_cold with no restart. The transient row holds the inputs at their
-       follower nodes.
+     - A sense slice of 1/50 of the overflow device and an alarm on it were built, then removed because the
+       alarm fired on the supply step (see below). The removal rested on stuck_tran runs that left the inputs
+       15 mV from their follower nodes after 1 ms, but that bench still held the fixture's power-down from 1 us
+       to 10 us. Without it the inputs stay 190 mV to 480 mV off after 1 ms and the finding stands: open, in
+       signoff/pending.
      - rows stuck_inputs and stuck_restarts (at most 1)
    * - F2
      - With the 0.35 vdd threshold and the 600 us filter, a 100 Hz tone keeps one output under the threshold for
@@ -630,8 +630,8 @@ Three cases came from the runs of the built supervisor, after the review:
   with a 100 ns step (297 mV of offset left) and not with a 50 ns step (15.0 mV), so after the drop to 1.62 V
   the inputs sit near vovf and the alarm is marginal. No other alarm can act there, since both outputs stay
   near 0.5 vdd. Bench overload at ss_cold restarted five times around the burst (50 ns step); the run saved no
-  alarm node, so which alarm fired there is not known. Since the stuck state needs no restart (case F1), the alarm and the sense slice were
-  removed, which leaves the stuck-output alarm as the only one.
+  alarm node, so which alarm fired there is not known. The alarm and the sense slice were removed, which leaves
+  the stuck-output alarm as the only one and case F1 open.
 - The vcm window's kick was a 0.1 us pulse, and a longer delay alone would still end early when the bypass
   brings vcm back inside the window. The bypass stretch now takes the comparator's level, so the bypass stays
   closed while vcm is outside and about 4 us after.

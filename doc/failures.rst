@@ -508,8 +508,9 @@ Overflow alarm on events inside the range
 - Cause: after the drop to 1.62 V the inputs sit near the new vovf, so about half the tail flows through the
   overflow device for as long as the pseudo-resistors take to move the inputs, and the alarm sits on its
   threshold.
-- Fix: the alarm and the sense slice were removed. Bench stuck_tran had shown that the lifted inputs return
-  through the chains within 1 ms without a restart (15 mV from their follower nodes at ss_cold).
+- Fix: the alarm and the sense slice were removed. The removal rested on bench stuck_tran, which seemed to show
+  the lifted inputs returning within 1 ms without a restart, but that bench held a power-down (next entry), so
+  the state that the alarm was meant for is open again.
 
 
 vovf sink without room at ss_cold
@@ -557,3 +558,16 @@ DC check from the old state fell back on a transient operating point
   converges at every point, and reports the least current the channel pulls down on its outputs (2.1 uA to
   10.2 uA over the corners, extracted core). With the replica's drop resistor shorted it reads -19.6 uA at tt
   and -19.2 uA at ff_hot.
+
+Stuck-state bench with a hidden power-down
+------------------------------------------
+
+- Failed: bench stuck_tran, meant to start in the old second stable state with enable high and no power-down,
+  counted one restart at every corner and showed the channel back in regulation, which was taken as proof that
+  the state needs no alarm.
+- Cause: the bench kept the fixture's default enable wave, which falls at 1 us and rises at 10 us, so every run
+  went through a power-down and a fresh start-up.
+- Fix: the bench holds enable high for its whole record. It then shows, with no restart, 20 mV, 52 mV and
+  670 mV of common-mode error and 451 mV, 480 mV and 190 mV between the inputs and their follower nodes after
+  1 ms at ss_cold, tt and ff_hot (signoff sim, extracted core, schematic frame). Rows stuck_cm, stuck_offset and
+  stuck_inputs stand in signoff/pending with these figures.
