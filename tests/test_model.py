@@ -222,8 +222,10 @@ def test_device_roles_of_the_core():
     assert roles["xcore.x13"] == ("sense", "")
     assert roles["xcore.x14"] == ("cmfb", "")
     assert roles["xcore.x16"] == ("detector", "")
+    assert roles["xcore.x17"] == ("overflow", "p")
     lines = blocks.device_lines(devices)
     assert "let i_pair = abs(@m.xcore.x0.msky130_fd_pr__pfet_01v8[id])" in lines
+    assert "let i_overflow = abs(@m.xcore.x17.msky130_fd_pr__pfet_01v8[id])" in lines
     assert "let fold_m = @m.xcore.x2.msky130_fd_pr__nfet_01v8[m]" in lines
     plain = blocks.plain_lines(devices)
     assert "alter @r.xcore.x11.rbody[m] = $plain_scale" in plain

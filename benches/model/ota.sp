@@ -58,7 +58,8 @@ op
 let out_cm = (v(outp) + v(outn)) / 2
 let out_dm = v(outp) - v(outn)
 let in_cm = (v(inp) + v(inn)) / 2
-let k = (i_bleed + i_steer) / i_pair
+* k is taken against what reaches the fold node, the pair's current and the overflow half's together.
+let k = (i_bleed + i_steer) / (i_pair + i_overflow)
 let tie_current = abs(i(vtiep)) + abs(i(vtien))
 print out_cm out_dm in_cm i_pair i_fold i_bleed i_steer k tie_current
 let plain_scale = 1 / (1 - k)

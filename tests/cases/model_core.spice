@@ -1,5 +1,5 @@
 * Small core in the form of the extracted one, with one device of each role, for the model's device roles
-.subckt core vdd vss inp inn outp outn vcm vcmfb steer fold_ok vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
+.subckt core vdd vss inp inn outp outn vcm vcmfb steer vovf vb_tail vb_pload vb_pcas vb_ncas vb_bleed vb_cmtail
 X0 xota_tail inp xota_foldp xota_tail sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=1
 X1 xota_foldn inn xota_tail xota_tail sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=1
 X2 xota_sfoldp xota_foldp xota_foldp vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=0.725 ps=5.29 w=5 l=2
@@ -16,6 +16,7 @@ X12 vss xota_sbleedp vss sky130_fd_pr__res_high_po w=1 l=122.7
 X13 net_1 outp vss sky130_fd_pr__res_high_po_0p35 l=401
 X14 xcmfb_cmtail xcmfb_cms xcmfb_cma vss sky130_fd_pr__nfet_01v8 ad=2.9 pd=20.58 as=1.45 ps=10.29 w=10 l=1
 X15 outp vss sky130_fd_pr__cap_mim_m3_1 l=50 w=50
-X16 xota_detmid xota_foldp fold_ok vss sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=1
+X16 xota_detmid xota_foldp xota_detout vss sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=1
+X17 xota_tail vovf xota_foldp xota_tail sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=1
 Cw0 inn inp 6.9e-15
 .ends

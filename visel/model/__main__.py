@@ -195,7 +195,7 @@ def figures():
     for path, cell, nodes, _ in devices:
         name, _ = blocks.role(cell, nodes)
         roles[path] = {"steer": "bleed", "ncas": "cascode", "pcas": "cascode", "sense": "cmfb",
-                       "detector": "other", "dummy": "other"}.get(name, name)
+                       "detector": "other", "dummy": "other", "overflow": "pair"}.get(name, name)
     cf_w, cf_l, wire = frame_values()
 
     pseudores = pseudores_run(values, folder)

@@ -106,6 +106,8 @@ def role(cell, nodes):
         return "bleed", side
     if gate in ("steer", "vcmfb") and ends & {"foldp", "foldn"}:
         return "steer", side
+    if gate == "vovf" and ends & {"foldp", "foldn"}:
+        return "overflow", ({"foldp": "p", "foldn": "n"}[drain] if drain in ("foldp", "foldn") else side)
     return "cmfb", ""
 
 
@@ -121,8 +123,9 @@ def inner(path, cell):
 
 
 def device_lines(devices):
-    """Control lines for the OTA deck: the p side's branch currents and the multiplier of a fold device."""
-    sums = {"pair": [], "fold": [], "bleed": [], "steer": []}
+    """Control lines for the OTA deck: the p side's branch currents and the multiplier of a fold device. The
+    overflow half returns to the fold node the tail current that the pair does not carry."""
+    sums = {"pair": [], "overflow": [], "fold": [], "bleed": [], "steer": []}
     for path, cell, nodes, _ in devices:
         name, side = role(cell, nodes)
         if name in sums and side == "p" and "fet" in cell:
