@@ -571,3 +571,35 @@ Stuck-state bench with a hidden power-down
   670 mV of common-mode error and 451 mV, 480 mV and 190 mV between the inputs and their follower nodes after
   1 ms at ss_cold, tt and ff_hot (signoff sim, extracted core, schematic frame). Rows stuck_cm, stuck_offset and
   stuck_inputs stand in signoff/pending with these figures.
+
+PSRR at ss_cold with the overflow device
+----------------------------------------
+
+- Failed: row psrr at ss_cold read 38.9 dB at its worst of 20 mismatch samples, against 40 dB (signoff sim of
+  psrr at ss_cold with the 300 us transient operating point, extracted core, schematic frame; the other samples
+  read 42.5 dB to 50.5 dB). Before the overflow device the worst was 51.8 dB. In the whole signoff run before
+  the longer transient operating point, 12 of the 60 samples stopped with the channel off its working point.
+- Cause, as far as the runs show: at ss_cold the working inputs sit only 123 mV under vovf, so the overflow
+  halves carry 4.65 uA of the tail. vovf follows vdd through its replica while the tail node does not, so the
+  10 mV of supply ripple moves that current by about a quarter, and the halves' mismatch turns part of it into
+  differential current at the fold nodes. At tt and ff_hot, where the margin is 263 mV and 419 mV, psrr reads
+  66.9 dB and 54.5 dB at worst.
+- Tried: the replica's drop resistor at 160 squares in place of 224, for about 40 mV more margin. The second
+  stable state then came back at tt and ff_hot (bench stuck_dc: the channel pushes the held outputs up by
+  4.3 uA and 8.7 uA), so the change was not kept.
+- Open: the row stands in signoff/pending. A vovf that follows the tail's own room without following the
+  supply at 217 Hz, or a drop that does not follow the resistor corner, would give both margins.
+
+Model at ss_cold after the overflow device
+------------------------------------------
+
+- Failed: bench model at ss_cold stopped twice. First, the OTA block run's output ties carried 17.6 uA in the
+  plain folded cascode run; then the channel's own .noise fell back on a transient operating point, which the
+  model refuses.
+- Cause: k was taken against the pair's current alone, while the overflow half also feeds the fold node
+  (4.65 uA of tail at ss_cold), so the plain run's scaled loads did not match the current that reached them.
+  The fall-back comes from the rebuilt supervisor, whose operating point from the channel's first guess does
+  not converge at ss_cold.
+- Fix: k is now taken against the pair's and the overflow half's current together, and the overflow devices
+  count with the pair in the noise groups. The fall-back is open: rows model_noise and its planted fault stand
+  in signoff/pending at ss_cold.
