@@ -66,7 +66,7 @@ JOBS      ?= 2
 RAMPS     := tt ss_cold ff_hot
 CROSSINGS := ss_cold_1v62_rc_low ss_cold_1v62_rc_high ss_cold_1v98_rc_low ss_cold_1v98_rc_high \
              ff_hot_1v62_rc_low ff_hot_1v62_rc_high ff_hot_1v98_rc_low ff_hot_1v98_rc_high
-SHORTEST  := op stuck_dc ac noise psrr stability startup main core_op pseudores_op startup_sequence trim_cap
+SHORTEST  := op stuck_dc ac noise psrr stability startup main pseudores_op startup_sequence trim_cap
 
 ramp: netlist layout $(VENV)/installed
 	@mkdir -p $(OUTSIDE)

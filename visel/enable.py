@@ -18,26 +18,24 @@ def finite(name, values):
     return values
 
 
+def first_after(edges, after, message):
+    """The first edge after a time, or a clear error."""
+    edges = edges[edges > after]
+    if edges.size == 0:
+        raise measure.MeasureError(message)
+    return float(edges[0])
+
+
 def ramps(time, enable, vdd):
     """Start and end of the first ramp up and of the first ramp down after it."""
     low, high = RAMP_LOW * vdd, RAMP_HIGH * vdd
-    up_start = measure.rising_edges(time, enable, low)
-    if up_start.size == 0:
-        raise measure.MeasureError("enable never ramps from low to high")
-    up_end = measure.rising_edges(time, enable, high)
-    up_end = up_end[up_end > up_start[0]]
-    if up_end.size == 0:
-        raise measure.MeasureError("enable never ramps from low to high")
-    up = (up_start[0], up_end[0])
-    down_start = measure.falling_edges(time, enable, high)
-    down_start = down_start[down_start > up[1]]
-    if down_start.size == 0:
-        raise measure.MeasureError("enable never falls after its ramp up")
-    down_end = measure.falling_edges(time, enable, low)
-    down_end = down_end[down_end > down_start[0]]
-    if down_end.size == 0:
-        raise measure.MeasureError("enable does not reach low after its ramp down")
-    return up, (down_start[0], down_end[0])
+    up_start = first_after(measure.rising_edges(time, enable, low), -np.inf, "enable never ramps from low to high")
+    up_end = first_after(measure.rising_edges(time, enable, high), up_start, "enable never ramps from low to high")
+    down_start = first_after(measure.falling_edges(time, enable, high), up_end,
+                             "enable never falls after its ramp up")
+    down_end = first_after(measure.falling_edges(time, enable, low), down_start,
+                           "enable does not reach low after its ramp down")
+    return (up_start, up_end), (down_start, down_end)
 
 
 def integral(time, values):
