@@ -2,10 +2,11 @@ Corner crossings
 ================
 
 The CI corners pair slow transistors with the low supply, cold and high passives (ss_cold), and fast ones with
-the high supply, heat and low passives (ff_hot). The specification's ranges also allow the crossings below, which
-CI does not reach. signoff/crossings.toml adds them as corners to the CI configuration, and ``make crossings``
-runs each block's shortest bench once at each of them through ``signoff sim``, two runs at a time, on nominal
-devices with no mismatch samples. No CI row reads that file.
+the high supply, heat and low passives (ff_hot). The specification's ranges also allow the crossings below,
+which CI does not reach: slow and cold, and fast and hot, each at both supply limits, each with the passives
+low and high. signoff/crossings.toml adds them as corners to the CI configuration, and ``make crossings`` runs
+each block's shortest bench and bench main once at each of them through ``signoff sim``, on nominal devices with
+no mismatch samples (``JOBS=N`` runs N at a time). No CI row reads that file.
 
 .. list-table::
    :header-rows: 1
@@ -15,41 +16,226 @@ devices with no mismatch samples. No CI row reads that file.
      - vdd
      - Temperature
      - res and cap
-   * - ss_cold_1v62
+   * - ss_cold_1v62_rc_low, ss_cold_1v62_rc_high
      - ss
      - 1.62 V
      - 0 C
-     - typical
-   * - ss_cold_1v98
+     - low, high
+   * - ss_cold_1v98_rc_low, ss_cold_1v98_rc_high
      - ss
      - 1.98 V
      - 0 C
-     - typical
-   * - ff_hot_1v62
+     - low, high
+   * - ff_hot_1v62_rc_low, ff_hot_1v62_rc_high
      - ff
      - 1.62 V
      - 70 C
-     - typical
-   * - ss_cold_rc_low
-     - ss
-     - 1.62 V
-     - 0 C
-     - low
-   * - ff_hot_rc_high
+     - low, high
+   * - ff_hot_1v98_rc_low, ff_hot_1v98_rc_high
      - ff
      - 1.98 V
      - 70 C
-     - high
+     - low, high
 
-The two passive crossings keep the supply and temperature of the CI corner of their process, so they differ from
-it in the passives alone. ff at 1.62 V and 70 C with high passives is not among them.
-
-Each bench stands for the rows that it feeds, and signoff judges them at the crossing as it does at the CI
-corners. Row psrr asks for 20 mismatch samples, so its one nominal sample here is held against 40 dB by hand.
-Row main_typ holds at tt alone and is left out.
+ss_cold_1v62_rc_high and ff_hot_1v98_rc_low are the CI corners ss_cold and ff_hot themselves. Each bench
+stands for the rows that it feeds, and signoff judges them at the crossing as it does at the CI corners. Row
+psrr asks for 20 mismatch samples, so its one nominal sample here is held against 40 dB by hand. The block
+benches pseudores_op, trim_cap and startup_sequence feed no row and are shown for their figures.
 
 Results
 -------
+
+``make crossings JOBS=5`` on the circuit of commit 9e0e81e (overflow device, rebuilt supervisor, extracted
+core and schematic frame), which later commits leave unchanged. Benches stuck_dc, stability and noise were run
+again by the same command lines once the DC pull check and the 300 us transient operating point came in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - ss_cold_1v62_rc_low
+     - ss_cold_1v62_rc_high
+     - ss_cold_1v98_rc_low
+     - ss_cold_1v98_rc_high
+     - ff_hot_1v62_rc_low
+     - ff_hot_1v62_rc_high
+     - ff_hot_1v98_rc_low
+     - ff_hot_1v98_rc_high
+   * - dc_inputs, mV
+     - 0.08549
+     - 0.1592
+     - 0.501
+     - 0.3996
+     - 8.275
+     - 8.275
+     - 8.279
+     - 8.279
+   * - dc_vcm, mV
+     - 0.02506
+     - 2.45
+     - 3.132
+     - 0.3081
+     - 5.319e-05
+     - 5.958e-05
+     - 0.001674
+     - 0.0001373
+   * - stuck_dc, uA
+     - 1.426
+     - 10.22
+     - 2.047
+     - 10.64
+     - 0.9111
+     - 10.34
+     - 2.11
+     - 11.12
+   * - gain, dB
+     - 0.6864
+     - -0.7259
+     - 0.6866
+     - -0.7228
+     - 0.6777
+     - -0.7256
+     - 0.6855
+     - -0.7237
+   * - f_low, Hz
+     - 0.001436
+     - 0.001177
+     - 0.00145
+     - 0.001191
+     - 0.001231
+     - 0.2946
+     - 0.3646
+     - 0.2975
+   * - f_high, MHz
+     - 2.799
+     - 2.322
+     - 3.078
+     - 2.662
+     - 1.669
+     - 1.985
+     - 2.575
+     - 2.221
+   * - noise, uV
+     - 10.46
+     - 9.169
+     - 10.34
+     - 9.058
+     - 23.16
+     - 12.24
+     - 14.34
+     - 12.13
+   * - psrr (nominal), dB
+     - 51.94
+     - 46.42
+     - 56.12
+     - 57.03
+     - 53.27
+     - 49.68
+     - 55.75
+     - 57.09
+   * - pm_main, deg
+     - 66.91
+     - 75.16
+     - 73.7
+     - 74.08
+     - error
+     - 76.7
+     - 75.3
+     - 75.7
+   * - pm_cmfb, deg
+     - 59.97
+     - 63.52
+     - 60.88
+     - 63.56
+     - error
+     - 64.18
+     - 61.37
+     - 63.84
+   * - startup, us
+     - 21.34
+     - 26.34
+     - 21.34
+     - 31.34
+     - 21.34
+     - 26.34
+     - 21.34
+     - 31.34
+   * - main, dB
+     - 0.7003
+     - -0.7167
+     - 0.7091
+     - -0.7045
+     - 0.7104
+     - -0.7061
+     - 0.716
+     - -0.6995
+   * - thd, %
+     - 0.007241
+     - 0.01618
+     - 0.004078
+     - 0.002937
+     - 0.005396
+     - 0.005231
+     - 0.003799
+     - 0.003994
+   * - headroom, mV
+     - 57.12
+     - 77.31
+     - 79.23
+     - 134.8
+     - 81.65
+     - 12.86
+     - 89.67
+     - 155.3
+   * - pseudores chain, Tohm
+     - 38.8
+     - 38.8
+     - 38.89
+     - 38.89
+     - 0.1428
+     - 0.1428
+     - 0.1429
+     - 0.1429
+   * - C0 at 10000, pF
+     - 2.919
+     - 3.783
+     - 2.919
+     - 3.783
+     - 2.918
+     - 3.783
+     - 2.918
+     - 3.783
+   * - late tap, us
+     - 21.65
+     - 25.36
+     - 25.5
+     - 30.23
+     - 24.14
+     - 28.5
+     - 28.01
+     - 33.38
+
+Misses, each listed in signoff/pending with its figure:
+
+- Row headroom at ff_hot_1v62_rc_high: the nfet cascodes keep 12.9 mV (pfet cascodes 32 mV) against 50 mV.
+  At 1.62 V with high passives the full-scale tone leaves the output stack too little room at 70 C.
+- Row noise at ff_hot_1v62_rc_low: 23.2 uV against 20 uV, with the pseudo-resistors at 16.4 uV, the core at
+  13.9 uV and the trim cell at 7.3 uV. The trim cell's off switches, whose gates see only 1.62 V, add noise at
+  70 C that they do not add at the CI corners (0.8 uV at ff_hot).
+- Rows pm_main and pm_cmfb at ff_hot_1v62_rc_low: bench stability found no working point there (loop gain
+  17.4 dB at 100 Hz, against about 35 dB to 59 dB elsewhere), so the margins were not measured.
+- Row stuck_dc at ff_hot_1v62_rc_low: the channel still pulls its held outputs down everywhere from the working
+  point to vdd, so no second DC solution appears, but by 0.91 uA at least, under the row's 1 uA.
+
+The other rows that these benches feed are met at every crossing.
+
+
+Earlier run: five crossings
+---------------------------
+
+The run below came before the recovery supervisor and the overflow device, at five crossings that the
+previous configuration held (ss at 1.62 V and 1.98 V with typical passives, ff at 1.62 V, and the passives
+against the transistors at the CI supplies).
 
 Every run below is on the schematic netlists, with the circuit as it stands after the bias changes of the next
 section. Every row that a bench stands for is met at every crossing.
