@@ -8,7 +8,8 @@ Cmain/Cf, about 0 dB. A pseudo-resistor across each Cf sets the inputs' DC level
 output and places the lower corner in the millihertz to sub-hertz range. The OTA is a current-reduction folded
 cascode: bleed sinks under the common-mode feedback take 0.8 of each input device's current at the fold node, so
 the fold devices, cascodes and loads carry a fifth of it and add less noise. A start-up block sequences the
-fast-settle switches after enable and restarts the channel when the loop leaves regulation. The design is
+fast-settle switches after enable and restarts the channel when an output is held low after a pressure step.
+An overflow device on the OTA's tail keeps both fold nodes fed, so the OTA has one stable state. The design is
 described in doc/architecture.rst.
 
 .. code-block:: text
@@ -60,8 +61,11 @@ Power-up and enable rules:
 
 - en must stay low until vdd has been inside 1.62 V to 1.98 V and steady for 100 us. en tied to vdd is not
   supported.
-- A power-down lasts at least 10 us. Such a power-down also clears the OTA's second stable state (both outputs
-  at vdd) where the supervisor does not (see Distortion).
+- A power-down lasts at least 10 us.
+- en goes through a Schmitt trigger (at tt 1.07 V rising, 0.52 V falling), so a slow edge or a level held
+  between the rails gives a clean power-down or a clean run. While en ramps over 1 ms, the supply current peaks
+  at 1.02 to 1.04 times the enabled idle current and the iref pin stays at least 0.95 V under vdd (bench
+  enable_ramp, signoff run of commit 8406475, extracted core, schematic frame).
 - trim[4:0] is static. It must be set before en rises, and it follows the supply as a logic level.
 
 Operating conditions
@@ -93,7 +97,11 @@ doc/crossings.rst.
 Results
 -------
 
-Two runs give the figures. "datasheet" is one ``make datasheet`` on this tree, which runs the benches through
+The tables, sweeps and plots below come from runs before the overflow device and the rebuilt supervisor, and
+``make datasheet`` was not run again since. The README's results table holds the current sign-off figures, from
+the clean-clone CI run of commit 8406475; where a row moved, the text below says so.
+
+Two runs give the figures. "datasheet" is one ``make datasheet`` on an earlier tree, which runs the benches through
 ``signoff sim`` into build/outside/sheet. "sign-off" is the ``signoff run signoff/visel.toml`` named in the
 README's results, with the phase margins from the single stability runs recorded there. In both, the drawn core
 (ota and cmfb) is simulated from its extraction (capacitance only) inside a frame that is still schematic
@@ -310,10 +318,10 @@ output gives 0.0166 %.
      - 0.0229 %
 
 THD stays under 0.023 % at full scale at every frequency tried and reaches 0.1 % near 460 mV rms of output at
-1 kHz. Above full scale at low frequency the channel does not hold: at 100 Hz and 200 Hz with 420 mV and
-500 mV rms of stimulus (387 mV and 461 mV rms of output) the supervisor's alarm rose while the tone played, so
-the channel may restart there (doc/failures.rst, signoff/pending). With 350 mV rms of stimulus at those
-frequencies THD was 0.0288 % and 0.0310 %.
+1 kHz. The sweeps above ran before the overflow device and the rebuilt supervisor, when the stuck-output alarm
+could restart the channel on tones above full scale at 100 Hz and 200 Hz; they were not run again. The clip
+ramp to 1 V rms of output now runs with no restart at 1 kHz and at 100 Hz at every corner (rows clip_restarts
+and low_tone_clip, signoff run of commit 8406475).
 
 Recovery after events
 ---------------------
@@ -395,10 +403,12 @@ inputs, are not met and stand in signoff/pending with their attempts (doc/design
      - 0.0196 % (ss_cold)
      - met
 
-An overload or a pressure step restarts the channel. The restart empties Cf while the tone plays, and the
-output keeps the stimulus of the moment the fast-settle switches open (up to the full-scale peak) as an offset
-that the pseudo-resistors remove only over seconds. A supply drop at ss_cold empties the inputs without a
-restart, and clipping at ff_hot loses a little charge from Cf.
+The table above predates the overflow device. A pressure step restarts the channel once, and the overload
+burst restarts it at tt and ss_cold. The restart empties Cf while the tone plays, and the output keeps the
+stimulus of the moment the fast-settle switches open (up to the full-scale peak) as an offset that the
+pseudo-resistors remove only over seconds. With the overflow device a supply drop at ss_cold leaves about
+15 mV instead of 294 mV, and clipping at ff_hot still loses some charge from Cf (18.5 mV at 1 kHz, 150 mV at
+100 Hz). The README gives the current figures of every event row.
 
 Offset and PSRR before trim
 ---------------------------

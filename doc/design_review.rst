@@ -614,8 +614,10 @@ devices or small circuits run through signoff.
        with 2 uA the working inputs sit only 62 mV under vovf at ss_cold, under the 70 mV peak that the full-scale
        tone puts on the input common mode.
      - minor (THD margin)
-     - The replica's drop is sized for at least 100 mV of margin at ss_cold.
-     - bench op (vovf margin at every corner); row thd at ss_cold
+     - The replica's drop is sized for at least 100 mV of margin at ss_cold (1/224 strip at 2 uA: 123 mV,
+       263 mV and 419 mV at ss_cold, tt and ff_hot). More margin brings the second stable state back at tt and
+       ff_hot, and at this margin row psrr misses at ss_cold (doc/failures.rst).
+     - DC checks on the schematic; row thd at ss_cold; rows stuck_dc and psrr
 
 Three cases came from the runs of the built supervisor, after the review:
 

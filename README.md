@@ -158,7 +158,7 @@ on this 8-core machine, above the 30 minutes that CI aims at; the rows of signof
 | visel/ | measurement code (raw reader, SAR samples, THD with drift, settling, recovery after events, noise groups, continuous THD, SAR tracking) and the model of errors and noise (visel/model, bench model) |
 | tests/ | known-answer tests of the measurement code; inputs written here are in tests/cases |
 | signoff/ | configuration, the locked limits, the pending list, and the crossing corners outside CI |
-| doc/ | design notes, design review, failures, noise checks, crossings, the layout picture |
+| doc/ | design notes, design review, failures, noise checks, crossings, the layout picture, and in doc/attempts the records of the attempts at rows out of reach |
 | tools/ | the script behind the datasheet's figures and plots |
 
 The raw reader (visel/raw.py) reads ngspice's raw files through spicelib's RawRead, which handles binary and
