@@ -517,7 +517,7 @@ Seventh review: one stable state
 A review of the running channel (commit 1dc75fd, extracted core, schematic frame) found the cases K1 to K7.
 They led to a changed plan: an overflow device in the OTA that removes the second stable state by construction,
 a supervisor that keeps only what the start-up and the pressure step need, an enable input with hysteresis, and
-benches cut to fit CI on two cores. A fresh reviewer, given only the specification and the changed plan, then
+benches cut to fit CI on two cores. A fresh review, given only the specification and the changed plan, then
 worked the cases F1 to F4 through it before the design work. Figures marked "model check" came from single
 devices or small circuits run through signoff.
 
@@ -638,10 +638,10 @@ Three cases came from the runs of the built supervisor, after the review:
   brings vcm back inside the window. The bypass stretch now takes the comparator's level, so the bypass stays
   closed while vcm is outside and about 4 us after.
 
-The reviewer also checked, and found sound, that the tail still delivers 89 uA at 0.124 V of source-drain
+The review also checked, and found sound, that the tail still delivers 89 uA at 0.124 V of source-drain
 voltage with the inputs at 1.02 V and vovf at 0.398 V (44.5 uA a fold node against the 30 uA fixed bleed, model
 check at ss_cold), that the planted fault with the replica's drop resistor shorted brings the second stable state
-back (15.8 uA a fold node, model check), and that the replica adds about 2 uA of supply current. The reviewer did
+back (15.8 uA a fold node, model check), and that the replica adds about 2 uA of supply current. The review did
 not check the Schmitt trigger's thresholds, the iref pin during a supply ramp, the phase margins with the overflow
 drains on the fold nodes, the settling of vovf after enable, or the spread of the alarm filters over the corners.
 
