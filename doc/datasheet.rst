@@ -64,7 +64,7 @@ Power-up and enable rules:
 - A power-down lasts at least 10 us.
 - en goes through a Schmitt trigger (at tt 1.07 V rising, 0.52 V falling), so a slow edge or a level held
   between the rails gives a clean power-down or a clean run. While en ramps over 1 ms, the supply current peaks
-  at 1.02 to 1.04 times the enabled idle current and the iref pin stays at least 0.95 V under vdd (bench
+  at 1.025 to 1.044 times the enabled idle current and the iref pin stays at least 0.95 V under vdd (bench
   enable_ramp, signoff run of commit 8406475, extracted core, schematic frame).
 - trim[4:0] is static. It must be set before en rises, and it follows the supply as a logic level.
 

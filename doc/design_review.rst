@@ -572,7 +572,9 @@ devices or small circuits run through signoff.
    * - K6
      - CI took 96 minutes pinned to two cores, against 75.
      - blocks landing on a two-core machine
-     - Records cut to what each figure needs, each cut checked against the figure it had before.
+     - Records cut to what each figure needs, each cut checked against the figure it had before: main to
+       2.5 ms, startup to 0.5 ms. Not met: with the new rows CI takes 17277 s of CPU time, at least 144 minutes
+       on two cores.
      - CI time in the README
    * - K7
      - The offset rows shown out of reach by analysis and three attempts carry no out_of_reach record, so no

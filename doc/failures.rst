@@ -603,3 +603,16 @@ Model at ss_cold after the overflow device
 - Fix: k is now taken against the pair's and the overflow half's current together, and the overflow devices
   count with the pair in the noise groups. The fall-back is open: rows model_noise and its planted fault stand
   in signoff/pending at ss_cold.
+
+CI over its time on two cores
+-----------------------------
+
+- Failed: `bash .ci/run` on a clean clone of commit 8406475 used 17277 s of user CPU time (2789 s on 8 cores),
+  so a two-core machine needs at least 144 minutes against 75.
+- Cause: the four event benches step by at most 50 ns over 3 ms to 6 ms of SAR-clocked record, about 150 CPU
+  seconds a simulated ms, at three corners; with the new rows they are about 60% of the time.
+- Tried: a 100 ns step on the event benches (signoff sim of copies at ss_cold). clip moved from 4.70 mV to
+  5.10 mV of offset and from 0.0132% to 0.0151% of THD, pressure from 0.0366% to 0.0337%, and the supply step
+  restarted the channel with the then overflow alarm, so the cut was not kept. main (7 ms to 2.5 ms) and startup
+  (2 ms to 0.5 ms) were cut and checked against their figures.
+- Open: the two-core time is not met.

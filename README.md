@@ -28,77 +28,90 @@ and loads carry only 1-k of it and add less noise.
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the operating conditions, every figure
 with its run, the offset and PSRR before trim, the SAR tracking that the channel needs, and the main curves.
 
-Figures from `bash .ci/run` on a clean clone of commit e514d4f (signoff 1.6c, 8 cores, 1946 s in all, 1806 s for
-the rows of signoff/visel.toml; the run of commit 3ff90fc gave the same figures in 2109 s), at tt (1.8 V, 27 C),
-ss_cold (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 70 C, res and cap low), with 20 mismatch samples a
-corner for psrr and 5 at tt for startup_mm. The verdict was SIGNOFF OPEN for signoff/visel.toml and SIGNOFF PASS
-for signoff/core.toml. Every transistor row judged the extracted core (ota with its cmfb, drawn in Magic,
+Figures from `bash .ci/run` on a clean clone of commit 8406475 with an empty HOME (signoff 1.6c, all 8 cores
+of this machine, 2789 s in all), at tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high) and ff_hot
+(1.98 V, 70 C, res and cap low), with 20 mismatch samples a corner for psrr and 5 at tt for startup_mm. The
+verdict was SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/visel.toml, whose every failed item
+stands in signoff/pending. Every transistor row judged the extracted core (ota with its cmfb, drawn in Magic,
 capacitance-only extraction) inside a frame that is still schematic (pseudores, trim, biasgen and startup with
-estimated wire loads), although signoff's own table calls every netlist "schematic". The rows dr_typ, model_noise,
-dr_worst, out_1pct and k_gain come from the model (bench model in the same run), whose block runs simulate the
-extracted core as well (doc/architecture.rst). The noise row is an estimate from .noise, with the pseudo-resistors
-on the kit's charge-based noise model (doc/noise_checks.rst). signoff noted that the operating points of benches
-main, psrr, stability, op, overload, pressure, clip and tone converged only by ngspice's transient fallback.
+estimated wire loads), although signoff's own table says "schematic" for every run. The rows dr_typ,
+model_noise, dr_worst, out_1pct and k_gain come from the model (bench model in the same run). The noise row is
+an estimate from .noise. Commits after 8406475 change only documents and the project's own lines of
+signoff/pending.
 
-| Row | Limit | Worst | Where | Range | Status |
-|---|---|---|---|---|---|
-| gain | at least -1 at most 1 dB | -0.7204 dB | ss_cold | -0.7204 to 0.6857 | met |
-| f_low | at most 5 Hz | 0.3646 Hz | ff_hot | 0.001178 to 0.3646 | met |
-| f_high | at least 40000 Hz | 2.305e+06 Hz | ss_cold | 2.305e+06 to 2.468e+06 | met |
-| noise | at most 20 uV | 14.36 uV | ff_hot | 9.078 to 14.36 | met |
-| thd | at most 0.1 % | 0.01846 % | ss_cold | 0.002976 to 0.01846 | met |
-| psrr | at least 40 dB | 51.83 dB | ss_cold sample 5 | 51.83 to 98.74 | met |
-| supply | at most 250 uA | 152.1 uA | tt |  | met |
-| main_typ | at least -1 at most 1 dB | -0.009138 dB | tt |  | met |
-| main | at least -1 at most 1 dB | 0.716 dB | ff_hot | -0.7081 to 0.716 | met |
-| pm_main | at least 60 deg | 77.14 deg | tt | 77.14 to 77.41 | met |
-| pm_cmfb | at least 45 deg | 62.47 deg | ff_hot | 62.47 to 64.61 | met |
-| startup | at most 1000 us | 26.34 us | tt | 21.34 to 26.34 | met |
-| startup_mm | at most 1000 us | 26.34 us | tt sample 2 | 21.34 to 26.34 | met |
-| dr_typ | at least 85 dB | 100.3 dB | tt |  | met |
-| model_noise | at most 1.5 dB | 0.2749 dB | tt | 0.09579 to 0.2749 | met |
-| dr_worst | at least 85 dB | 94.89 dB | ss_cold | 94.89 to 100.3 | met (stretch) |
-| out_1pct | at least 0.6 V | 0.4998 V | ss_cold | 0.4998 to 1.057 | not met at ss_cold (stretch) |
-| k_gain | shown | -0.4152 dB | ss_cold | -0.4152 to -0.1171 | shown (stretch) |
-| dc_inputs | at most 10 mV | 8.28 mV | ff_hot | 0.0905 to 8.28 | met |
-| headroom | at least 50 mV | 64.81 mV | ss_cold | 64.81 to 111.2 | met |
-| step_cm | at most 50 mV | 20.97 mV | tt | 12.07 to 20.97 | met |
-| step_offset | at most 10 mV | 293.9 mV | ss_cold | 0.6823 to 293.9 | not met, pending |
-| step_gain | at most 0.5 dB | 0.0122 dB | ff_hot | 0.003117 to 0.0122 | met |
-| step_thd | at most 0.1 % | 0.03172 % | ff_hot | 0.004296 to 0.03172 | met |
-| overload_cm | at most 50 mV | 22.34 mV | ss_cold | 2.232 to 22.34 | met |
-| overload_offset | at most 10 mV | 376.7 mV | ff_hot | 304.9 to 376.7 | not met, pending |
-| overload_gain | at most 0.5 dB | 0.01566 dB | ss_cold | 0.002147 to 0.01566 | met |
-| overload_thd | at most 0.1 % | 0.1011 % | ss_cold | 0.02181 to 0.1011 | not met, pending |
-| pressure_cm | at most 50 mV | 10.66 mV | ss_cold | 2.236 to 10.66 | met |
-| pressure_offset | at most 10 mV | 373.5 mV | ff_hot | 299.9 to 373.5 | not met, pending |
-| pressure_gain | at most 0.5 dB | 0.003898 dB | ss_cold | 0.001962 to 0.003897 | met |
-| pressure_thd | at most 0.1 % | 0.03495 % | ff_hot | 0.01405 to 0.03494 | met |
-| clip_cm | at most 50 mV | 9.104 mV | ss_cold | 2.058 to 9.104 | met |
-| clip_offset | at most 10 mV | 19.07 mV | ff_hot | 2.78 to 19.07 | not met, pending |
-| clip_gain | at most 0.5 dB | 0.000484 dB | ff_hot | 0.0003767 to 0.000484 | met |
-| clip_thd | at most 0.1 % | 0.01963 % | ss_cold | 0.003215 to 0.01963 | met |
-| dc_vcm | at most 5 mV | 0.4476 mV | ss_cold | 1.026e-05 to 0.4476 | met |
-| low_tone_thd | at most 0.1 % | 0.02621 % | ff_hot stim_hz=100 | 0.001199 to 0.02621 | met |
 
-`signoff run signoff/core.toml` passed in the same run on the drawn core: no DRC error (Magic's full rules and
-the kit's KLayout deck), an LVS match of 70 devices and 16 ports, 52415 um2 with 2450 fF of extracted wiring,
-row core_noise at 14.36 uV at worst (ff_hot), and its planted layout fault caught by LVS. Both planted faults of
-signoff/visel.toml were caught: well_on_input by row dc_inputs at 11.0 mV against 10 mV at ff_hot only (a thin
-margin, doc/design_review.rst), and trim_bus_reversed by row model_noise at 4.1 dB to 6.6 dB against 1.5 dB.
+| Row | Result (worst, limit, corner; range over the runs) | Status |
+|---|---|---|
+| gain | -0.7258576 dB (at least -1, at most 1) at ss_cold; 3 values from -0.72586 to 0.68552 | met |
+| f_low | 0.3645779 Hz (at most 5) at ff_hot; 3 values from 0.0011765 to 0.36458 | met |
+| f_high | 2322050 Hz (at least 40000) at ss_cold; 3 values from 2.322e+06 to 2.5746e+06 | met |
+| noise | 14.33963 uV (at most 20) at ff_hot; 3 values from 9.0836 to 14.34 | met |
+| thd | 0.0161862 % (at most 0.1) at ss_cold; 3 values from 0.0036884 to 0.016186 | met |
+| psrr | 38.87118 dB (at least 40) at ss_cold sample 11; 60 values from 38.871 to 95.93, 1 outside | not met, in signoff/pending |
+| supply | 154.2713 uA (at most 250) at tt | met |
+| main_typ | -0.00914822 dB (at least -1, at most 1) at tt | met |
+| main | -0.716712 dB (at least -1, at most 1) at ss_cold; 3 values from -0.71671 to 0.71597 | met |
+| pm_main | 74.8576 deg (at least 60) at tt; 3 values from 74.858 to 75.303 | met |
+| pm_cmfb | 61.3674 deg (at least 45) at ff_hot; 3 values from 61.367 to 63.525 | met |
+| startup | 26.3439 us (at most 1000) at tt; 3 values from 21.344 to 26.344 | met |
+| startup_mm | 26.3439 us (at most 1000) at tt sample 1; 5 values from 21.344 to 26.344 | met |
+| dr_typ | 100.194 dB (at least 85) at tt | met |
+| model_noise | 1 of 3 runs gave no value: at ss_cold, the command of bench model exited with 1: error: block run channel_noise failed: Note: Transient op started (log model_channel_noise.log); see build/signoff/visel/spec/model/ss_cold/command.log | not measured, in signoff/pending |
+| dc_inputs | 8.279392 mV (at most 10) at ff_hot; 3 values from 0.1592 to 8.2794 | met |
+| headroom | 77.3053 mV (at least 50) at ss_cold; 3 values from 77.305 to 111.19 | met |
+| step_cm | 10.5143 mV (at most 50) at ff_hot; 3 values from 6.2393 to 10.514 | met |
+| step_offset | 15.1292 mV (at most 10) at ss_cold; 3 values from 0.55021 to 15.129, 2 outside | not met, in signoff/pending |
+| step_gain | 0.0159452 dB (at most 0.5) at ss_cold; 3 values from 0.0034564 to 0.015945 | met |
+| step_thd | 0.0413115 % (at most 0.1) at ss_cold; 3 values from 0.0076838 to 0.041312 | met |
+| overload_cm | 8.91511 mV (at most 50) at ss_cold; 3 values from 2.4926 to 8.9151 | met |
+| overload_offset | 374.166 mV (at most 10) at tt; 3 values from 88.723 to 374.17, 3 outside | not met, in signoff/pending |
+| overload_gain | 0.00322071 dB (at most 0.5) at ff_hot; 3 values from 0.001369 to 0.0032207 | met |
+| overload_thd | 0.0337032 % (at most 0.1) at ff_hot; 3 values from 0.01263 to 0.033703 | met |
+| pressure_cm | 6.95221 mV (at most 50) at ss_cold; 3 values from 2.7501 to 6.9522 | met |
+| pressure_offset | 360.63 mV (at most 10) at ff_hot; 3 values from 233.01 to 360.63, 3 outside | not met, in signoff/pending |
+| pressure_gain | 0.0056663 dB (at most 0.5) at ss_cold; 3 values from 0.0021264 to 0.0056663 | met |
+| pressure_thd | 0.0366437 % (at most 0.1) at ss_cold; 3 values from 0.015279 to 0.036644 | met |
+| clip_cm | 8.40592 mV (at most 50) at ss_cold; 3 values from 1.452 to 8.4059 | met |
+| clip_offset | 18.542 mV (at most 10) at ff_hot; 3 values from 3.7832 to 18.542, 1 outside | not met, in signoff/pending |
+| clip_gain | 0.000496671 dB (at most 0.5) at ff_hot; 3 values from 0.00030806 to 0.00049667 | met |
+| clip_thd | 0.0158475 % (at most 0.1) at ss_cold; 3 values from 0.0045612 to 0.015848 | met |
+| dc_vcm | 2.450421 mV (at most 5) at ss_cold; 3 values from 0.0016736 to 2.4504 | met |
+| low_tone_thd | 0.0247477 % (at most 0.1) at ff_hot stim_hz=100; 6 values from 0.00087731 to 0.024748 | met |
+| clip_restarts | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| low_tone_clip | 0 (at most 0) at tt; 3 values from 0 to 0 | met |
+| low_clip_cm | 7.96716 mV (at most 50) at ss_cold; 3 values from 5.2326 to 7.9672 | met |
+| low_clip_offset | 150.327 mV (at most 10) at ff_hot; 3 values from 2.0362 to 150.33, 1 outside | not met, in signoff/pending |
+| low_clip_gain | 0.00111896 dB (at most 0.5) at tt; 3 values from 0.00060087 to 0.001119 | met |
+| low_clip_thd | 0.0803928 % (at most 0.1) at ff_hot; 3 values from 0.0015567 to 0.080393 | met |
+| stuck_dc | 2.109853 uA (at least 1) at ff_hot; 3 values from 2.1099 to 10.217 | met |
+| stuck_cm | 669.878 mV (at most 50) at ff_hot; 3 values from 20.406 to 669.88, 2 outside | not met, in signoff/pending |
+| stuck_offset | 42.9811 mV (at most 10) at ss_cold; 3 values from 2.7385 to 42.981, 2 outside | not met, in signoff/pending |
+| stuck_inputs | 479.828 mV (at most 30) at tt; 3 values from 190.17 to 479.83, 3 outside | not met, in signoff/pending |
+| stuck_restarts | 0 (at most 1) at tt; 3 values from 0 to 0 | met |
+| enable_idd | 1.04395 (at most 1.1) at ff_hot; 3 values from 1.0249 to 1.0439 | met |
+| enable_iref | -0.951597 V (at most 0.3) at ss_cold; 3 values from -1.391 to -0.9516 | met |
 
-The offset rows of the events miss. After the overload burst and the pressure step the supervisor restarts
-the channel while the tone plays, so the output keeps the stimulus of the moment the fast-settle switches open,
-and no release brings that under 10 mV within 1 ms (doc/design_review.rst, case V1; three recorded attempts in
-doc/failures.rst). The supply step at ss_cold and clipping at ff_hot lose charge from Cf without a restart
-(cases E1 and E2). The other figures of every event are met but for THD after the overload at ss_cold, at
-0.101%, which follows from the restart's offset: the nfet cascode bias that meets it takes the mirrors under
-row headroom at ff_hot (three recorded attempts in doc/failures.rst). These rows stay in signoff/pending with
-their figures.
+`signoff run signoff/core.toml` passed in the same run on the drawn core (no DRC error, LVS match of 70 devices
+and 16 ports, 55798 um2, row core_noise met, its planted layout fault caught by LVS), and `signoff run
+signoff/core.toml --release` passed on this tree. `signoff run signoff/visel.toml --release` was not run: it
+would repeat the 46 minutes of rows, and it cannot pass while psrr, model_noise and the stuck-state rows stand
+open without out_of_reach records.
 
-At tt the channel draws 152 uA enabled and idle and 2.24 uA in power-down, which includes the bench's 2 uA
-reference current, now taken to vss inside the IP (bench supply, tt). The crossings of the specification's
-ranges ran before the supervisor joined, and are recorded in doc/crossings.rst.
+What the figures say:
+
+- The OTA has one stable state. Held anywhere from 0.5 vdd + 0.1 V to vdd, the outputs are pulled down by at
+  least 2.1 uA (row stuck_dc), and the planted fault that takes the drop resistor out of the vovf replica brings
+  the second state back (-19.6 uA at tt). A transient that starts in the old state with enable high does not
+  recover within 1 ms (rows stuck_cm, stuck_offset, stuck_inputs), because no alarm acts on the starved pair.
+- The clip ramp to 1 V rms of output runs with no restart at 1 kHz and at 100 Hz at every corner; only the
+  pressure step and the overload burst restart the channel. The offset rows of the events stay out of reach
+  (three recorded attempts each in doc/attempts), and so does the 100 Hz clip's offset at ff_hot (150 mV).
+- psrr misses at ss_cold (38.9 dB in one of 20 samples), since the overflow device carries part of the tail
+  there and its gate follows vdd (doc/failures.rst). The model's own .noise run falls back on a transient
+  operating point at ss_cold, so model_noise and its planted fault have no figure there.
+- Enable ramped slowly peaks the supply at 1.04 times the idle current at most, and the iref pin stays at least
+  0.95 V under vdd.
+- At tt the channel draws 154 uA enabled and idle (bench supply).
 
 ## Using it
 
@@ -143,9 +156,13 @@ as well.
 The test command is `make check`: the pytest known-answer tests of the measurement code, then
 `signoff run` on signoff/core.toml and signoff/visel.toml. signoff is a tool this project needs and does not contain. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending, which CI prints. CI on a clean clone took 1946 s (commit e514d4f) and 2109 s (commit 3ff90fc)
-on this 8-core machine, above the 30 minutes that CI aims at; the rows of signoff/visel.toml take 1806 s and
-1980 s of it.
+signoff/pending, which CI prints. CI on a clean clone of commit 8406475 took 2789 s on this 8-core machine, with
+17277 s of user CPU time (the time of `bash .ci/run` under /usr/bin/time). A two-core machine therefore needs at
+least 144 minutes, about twice the 75 minutes that CI may take there, and `taskset -c 0,1 bash .ci/run` was not
+run to its end. The event benches (supply_step, overload, pressure, clip, each at 50 ns steps over 3 ms to
+6 ms of SAR-clocked record) take about 60% of that CPU time; a 100 ns step was tried on them and moved THD by
+about 15% and the supervisor's behaviour after the supply step, so it was not kept (doc/failures.rst). Shorter
+records of main (2.5 ms) and startup (0.5 ms) were checked against their figures and kept.
 
 ## Layout of the repository
 
