@@ -3,8 +3,8 @@
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/sar_tracking.spice
 * The tone starts at zero phase 0.3 ms after enable, once the fast-settle switches are open, and runs for six
-* periods. The time step is a 2000th of a period, too long to resolve the supervisor's 0.1 us restart pulse, so
-* the alarm is saved and the post voids a record in which it rose.
+* periods. The supervisor's alarm is saved, and the post voids a record in which it rose, since a raised alarm
+* sets the restart latch.
 .param stim_peak=0.35355 stim_hz=1k stim_delay=0.3m t_enable=10u
 .csparam tone_hz={stim_hz}
 .csparam tone_start={stim_delay}

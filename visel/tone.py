@@ -24,9 +24,8 @@ def whole_periods(time, stimulus, periods=PERIODS):
 
 
 def check_alarm(time, alarm, stimulus, vdd):
-    """The supervisor's alarm must stay low from the tone's start. Its restart pulse lasts about 0.1 us, and the
-    bench steps by a 2000th of a period (up to 25 us), so a restart can pass unseen; a raised alarm makes the
-    record void whether or not the channel restarted in it."""
+    """The supervisor's alarm must stay low from the tone's start. A raised alarm sets the restart latch, so it
+    makes the record void."""
     playing = np.flatnonzero(np.abs(np.asarray(stimulus, float)) > 1e-6)
     if playing.size == 0:
         raise measure.MeasureError("the stimulus never leaves zero")
