@@ -101,12 +101,13 @@ The tables, sweeps and plots below come from runs before the overflow device and
 ``make datasheet`` was not run again since. The README's results table holds the current sign-off figures, from
 the clean-clone CI run of commit 8406475; where a row moved, the text below says so.
 
-Two runs give the figures. "datasheet" is one ``make datasheet`` on an earlier tree, which runs the benches through
-``signoff sim`` into build/outside/sheet. "sign-off" is the ``signoff run signoff/visel.toml`` named in the
-README's results, with the phase margins from the single stability runs recorded there. In both, the drawn core
-(ota and cmfb) is simulated from its extraction (capacitance only) inside a frame that is still schematic
-(pseudo-resistors, trim, biasgen and startup with estimated wire loads). signoff's own tables call every such run
-"schematic". The model's rows come from bench model, as said under the table.
+Three runs give the figures. "datasheet" is one ``make datasheet`` on an earlier tree, which runs the benches
+through ``signoff sim`` into build/outside/sheet. "sign-off" is the ``signoff run signoff/visel.toml`` named in
+the README's results, with the phase margins from the single stability runs recorded there. "crossings" is the
+``make crossings`` of doc/crossings.rst. In each, the drawn core (ota and cmfb) is simulated from its
+extraction (capacitance only) inside a frame that is still schematic (pseudo-resistors, trim, biasgen and startup
+with estimated wire loads). signoff's own tables call every such run "schematic". The model's rows come from
+bench model, as said under the table.
 
 .. list-table::
    :header-rows: 1
@@ -134,9 +135,9 @@ README's results, with the phase margins from the single stability runs recorded
      - datasheet, ac
    * - Output noise, 20 Hz to 20 kHz (estimate from .noise)
      - at most 20 uV rms
-     - 14.36 uV (ff_hot)
-     - 9.08 to 14.36 uV
-     - datasheet, noise
+     - 23.2 uV (ff, 1.62 V, 70 C, res and cap low), **not met**; 14.36 uV (ff_hot)
+     - 9.08 to 14.36 uV at the three corners
+     - crossings, noise; datasheet, noise
    * - THD at full scale, 1 kHz, SAR samples
      - at most 0.1 %
      - 0.0185 % (ss_cold)
@@ -144,9 +145,9 @@ README's results, with the phase margins from the single stability runs recorded
      - sign-off, main
    * - PSRR at 217 Hz, 10 mV on vdd, worst of 20 mismatch samples, nominal code
      - at least 40 dB
-     - 51.83 dB (ss_cold, sample 5)
-     - 51.83 to 98.74 dB
-     - signoff sim, psrr
+     - 38.87 dB (ss_cold, sample 11), **not met**
+     - 38.87 to 95.93 dB
+     - sign-off, psrr
    * - Supply current, enabled and idle
      - at most 250 uA at tt
      - 152.1 uA (tt)
@@ -419,6 +420,8 @@ point, which the pseudo-resistors set through unity DC feedback of the OTA and t
 output common mode lies within 23 mV of 0.5 vdd, so none sits in the second stable state. The figures come from
 ``signoff sim signoff/visel.toml psrr`` at each corner on the hand-drawn schematics with the stuck-output
 threshold at 0.35 vdd (extracted core), whose device order draws other mismatch samples than the earlier runs.
+The table predates the overflow device, with which the worst PSRR is 38.9 dB at ss_cold (sample 11, sign-off
+run), not met.
 
 .. list-table::
    :header-rows: 1

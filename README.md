@@ -131,6 +131,11 @@ stays under 0.35 vdd for about 0.5 ms to 0.8 ms, as after a pressure step. Tones
 a signal plays it leaves the stimulus of that moment on the output as an offset, which decays only over
 seconds.
 
+ngspice solves the channel only with rs = 900 set by altermod on each of its nine pw2dn and ps2dn diodes (xd1 to
+xd4 in each pseudores, xdbypass in startup) before the first analysis, as the channel's benches do
+(benches/kit_fixes.spice). With the kit's own rs the isolated wells are lost in rounding, so the channel finds no
+operating point, or its inputs discharge once the fast-settle switches open.
+
 ## Running it
 
 On a fresh machine with the kit under $PDK_ROOT, xschem, Magic, ngspice and signoff:
