@@ -92,7 +92,7 @@ Operating conditions
 
 Every figure below was simulated at three corners: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The crossings between them are in
-doc/crossings.rst.
+doc/crossings.rst, and the noise row also gives its worst crossing.
 
 Results
 -------
