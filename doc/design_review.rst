@@ -573,8 +573,8 @@ devices or small circuits run through signoff.
      - CI took 96 minutes pinned to two cores, against 75.
      - blocks landing on a two-core machine
      - Records cut to what each figure needs, each cut checked against the figure it had before: main to
-       2.5 ms, startup to 0.5 ms. Not met: with the new rows CI takes 17277 s of CPU time, at least 144 minutes
-       on two cores.
+       2.5 ms, startup to 0.5 ms. Not met: with the new rows CI took 98 minutes pinned to two cores (clean
+       clone of commit 0d208c6).
      - CI time in the README
    * - K7
      - The offset rows shown out of reach by analysis and three attempts carry no out_of_reach record, so no

@@ -607,8 +607,9 @@ Model at ss_cold after the overflow device
 CI over its time on two cores
 -----------------------------
 
-- Failed: `bash .ci/run` on a clean clone of commit 8406475 used 17277 s of user CPU time (2789 s on 8 cores),
-  so a two-core machine needs at least 144 minutes against 75.
+- Failed: `bash .ci/run` on a clean clone of commit 8406475 used 17277 s of user CPU time (2789 s on 8 cores).
+  Pinned to two cores (`taskset -c 0,1`, clean clone of commit 0d208c6, same circuit and benches) it took
+  5867 s, 98 minutes against 75.
 - Cause: the four event benches step by at most 50 ns over 3 ms to 6 ms of SAR-clocked record, about 150 CPU
   seconds a simulated ms, at three corners; with the new rows they are about 60% of the time.
 - Tried: a 100 ns step on the event benches (signoff sim of copies at ss_cold). clip moved from 4.70 mV to

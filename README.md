@@ -162,10 +162,11 @@ The test command is `make check`: the pytest known-answer tests of the measureme
 `signoff run` on signoff/core.toml and signoff/visel.toml. signoff is a tool this project needs and does not contain. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending, which CI prints. CI on a clean clone of commit 8406475 took 2789 s on this 8-core machine, with
-17277 s of user CPU time (the time of `bash .ci/run` under /usr/bin/time). A two-core machine therefore needs at
-least 144 minutes, about twice the 75 minutes that CI may take there, and `taskset -c 0,1 bash .ci/run` was not
-run to its end. The event benches (supply_step, overload, pressure, clip, each at 50 ns steps over 3 ms to
-6 ms of SAR-clocked record) take about 60% of that CPU time; a 100 ns step was tried on them and moved THD by
+17277 s of user CPU time (the time of `bash .ci/run` under /usr/bin/time). `taskset -c 0,1 bash .ci/run` on a
+clean clone of commit 0d208c6 (the same circuit and benches) with an empty HOME passed in 5867 s, 98 minutes
+against the 75 that CI may take on two cores, so the two-core time is not met. The event benches (supply_step,
+overload, pressure, clip, each at 50 ns steps over 3 ms to 6 ms of SAR-clocked record) take about 60% of the
+CPU time; a 100 ns step was tried on them and moved THD by
 about 15% and the supervisor's behaviour after the supply step, so it was not kept (doc/failures.rst). Shorter
 records of main (2.5 ms) and startup (0.5 ms) were checked against their figures and kept.
 
